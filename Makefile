@@ -1,0 +1,58 @@
+PYTHON ?= python3
+# abc hangs under a long TMPDIR.
+export TMPDIR := /tmp
+
+.PHONY: all test check clean stimulus netlists
+
+all: netlists ctrl stimulus
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# The sign-off's last line is its verdict. Only SIGNOFF PASS is signed off.
+check: all test
+	signoff run signoff/dav8t.toml
+
+clean:
+	rm -rf build
+
+# ARRAY NETLISTS
+# Committed, and typed out again here so that a stale copy shows in git diff.
+netlists:
+	$(PYTHON) spice/gen_array.py
+
+# STIMULUS
+STIMULI = macro_rw power access standby keeper_hold edge_race
+
+stimulus: $(STIMULI:%=build/stim/%.inc)
+
+build/stim/%.inc: dav8t/stimulus.py
+	$(PYTHON) -m dav8t.stimulus $* $@
+
+# CONTROLLER
+STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CTRL_BUILD = build/ctrl
+
+.PHONY: ctrl ctrl-reset ctrl-reset-gates
+
+ctrl: $(CTRL_BUILD)/dav8t_ctrl.spice
+
+$(CTRL_BUILD)/dav8t_ctrl.v: rtl/dav8t_ctrl.sv flow/synth_ctrl.tcl
+	mkdir -p $(CTRL_BUILD)
+	yosys -q -l $(CTRL_BUILD)/synth.log -p 'tcl flow/synth_ctrl.tcl $@'
+
+$(CTRL_BUILD)/dav8t_ctrl.spice: $(CTRL_BUILD)/dav8t_ctrl.v dav8t/gate_netlist.py
+	$(PYTHON) -m dav8t.gate_netlist $< $@
+
+ctrl-reset:
+	mkdir -p $(CTRL_BUILD)
+	iverilog -g2012 -o $(CTRL_BUILD)/reset_tb.vvp tb/dav8t_ctrl_reset_tb.sv rtl/dav8t_ctrl.sv
+	vvp -n $(CTRL_BUILD)/reset_tb.vvp
+
+# The kit's models draw a page of warnings about specify paths that Icarus
+# does not time, so they go to a log, which is printed if the build fails.
+ctrl-reset-gates: $(CTRL_BUILD)/dav8t_ctrl.v
+	iverilog -g2012 -o $(CTRL_BUILD)/reset_gates_tb.vvp tb/dav8t_ctrl_reset_tb.sv $< \
+		$(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v \
+		2> $(CTRL_BUILD)/reset_gates_iverilog.log || { cat $(CTRL_BUILD)/reset_gates_iverilog.log; exit 1; }
+	vvp -n $(CTRL_BUILD)/reset_gates_tb.vvp

@@ -1,0 +1,76 @@
+dav8t edge_race: wordlines and data when inputs move just after the edge, at the setup limit and at the hold limit
+.include ../spice/dav8t_bitcell.spice
+.include ../spice/dav8t_column.spice
+.include ../spice/dav8t_array.spice
+.include ../spice/dav8t_decoder.spice
+.include ../spice/dav8t_precharge.spice
+.include ../spice/dav8t_sense.spice
+.include ../spice/dav8t_write_driver.spice
+.include ../spice/dav8t.spice
+.include ../build/ctrl/dav8t_ctrl.spice
+.include ../build/stim/edge_race.inc
+.param vdd=1.2
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vtb vtb 0 {vdd}
+
+* MACRO
+xdut clk rst_n en we a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ vdd 0 dav8t
+
+* OUTPUT LOADS
+xl0 ql0 q0 vtb 0 sg13g2_inv_1
+cq0 q0 0 10f
+xl1 ql1 q1 vtb 0 sg13g2_inv_1
+cq1 q1 0 10f
+xl2 ql2 q2 vtb 0 sg13g2_inv_1
+cq2 q2 0 10f
+xl3 ql3 q3 vtb 0 sg13g2_inv_1
+cq3 q3 0 10f
+xl4 ql4 q4 vtb 0 sg13g2_inv_1
+cq4 q4 0 10f
+xl5 ql5 q5 vtb 0 sg13g2_inv_1
+cq5 q5 0 10f
+xl6 ql6 q6 vtb 0 sg13g2_inv_1
+cq6 q6 0 10f
+xl7 ql7 q7 vtb 0 sg13g2_inv_1
+cq7 q7 0 10f
+xl8 ql8 q8 vtb 0 sg13g2_inv_1
+cq8 q8 0 10f
+xl9 ql9 q9 vtb 0 sg13g2_inv_1
+cq9 q9 0 10f
+xl10 ql10 q10 vtb 0 sg13g2_inv_1
+cq10 q10 0 10f
+xl11 ql11 q11 vtb 0 sg13g2_inv_1
+cq11 q11 0 10f
+xl12 ql12 q12 vtb 0 sg13g2_inv_1
+cq12 q12 0 10f
+xl13 ql13 q13 vtb 0 sg13g2_inv_1
+cq13 q13 0 10f
+xl14 ql14 q14 vtb 0 sg13g2_inv_1
+cq14 q14 0 10f
+xl15 ql15 q15 vtb 0 sg13g2_inv_1
+cq15 q15 0 10f
+
+
+* The wordlines are written at every time point, without linearize, so that
+* a pulse of 10 ps is not lost.
+.tran 10p {tstop} 0 100p
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
++ v(q15)
+.save v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6)
++ v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13)
++ v(xdut.rwl14) v(xdut.rwl15) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4)
++ v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11)
++ v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
+
+.control
+run
+set filetype=ascii
+write edge_race.raw
+.endc
+
+.end

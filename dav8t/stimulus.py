@@ -1,0 +1,252 @@
+"""Input sequences of the whole-macro benches, written as PWL sources behind kit buffers."""
+
+import argparse
+import dataclasses
+from pathlib import Path
+
+WORDS = 16
+BITS = 16
+PERIOD_NS = 10.0      # 100 MHz
+EDGE_NS = 0.05        # PWL ramp into the kit buffers
+LAUNCH_NS = 0.3       # inputs change this long after the rising edge
+FIRST_EDGE_NS = 5.0
+RESET_CYCLES = 2
+STROBE_BEFORE_NS = 0.5  # read data is checked this long before the next rising edge
+HIGH_STROBE_NS = 0.1    # and this long before the falling edge of the read itself
+FULL = (1 << BITS) - 1
+SETUP_NS = 0.6        # input setup and hold to the rising edge at the pins
+HOLD_NS = 0.1
+STANDBY_STOP_NS = 200.0
+STANDBY_TAIL_NS = 100.0
+STANDBY_GUARD_NS = 10.0
+
+
+@dataclasses.dataclass
+class Cycle:
+    en: bool = False
+    we: bool = False
+    address: int = 0
+    data: int = 0
+    high_ns: float = PERIOD_NS / 2
+    low_ns: float = PERIOD_NS / 2
+    launch_ns: float = LAUNCH_NS   # after the previous rising edge
+    measured: bool = False         # inside the window that a bench integrates
+    reset: bool = False
+
+
+def write(address, data, **options):
+    return Cycle(True, True, address, data & FULL, **options)
+
+
+def read(address, **options):
+    return Cycle(True, False, address, **options)
+
+
+def idle(**options):
+    return Cycle(**options)
+
+
+def checkerboard(word):
+    return 0x5555 if word % 2 == 0 else 0xAAAA
+
+
+# SEQUENCES
+
+def macro_rw():
+    cycles = [write(word, checkerboard(word)) for word in range(WORDS)]
+    for word in range(WORDS):
+        cycles += [write(word, ~checkerboard(word)), read((word + 2) % WORDS)]
+    return cycles + [read(word) for word in range(WORDS)]
+
+
+def power():
+    # Preloading the inverse makes every measured write flip all 16 cells of
+    # its word and toggle all 32 write bitlines.
+    cycles = [write(word, ~checkerboard(word)) for word in range(WORDS)]
+    for word in range(WORDS):
+        cycles += [write(word, checkerboard(word), measured=True), read(word, measured=True)]
+    return cycles
+
+
+def access():
+    # Each measured read follows a read of the opposite word, in the slowest
+    # row of each predecoder group and in every column.
+    return [write(0, 0x0000), write(15, FULL), write(5, 0x0000), write(10, FULL),
+            read(0), read(15, measured=True), read(0, measured=True),
+            read(10), read(5, measured=True), read(10, measured=True)]
+
+
+def standby():
+    # After one read the clock stops low for 200 ns with EN low. The first
+    # write after the stop is launched late so that EN stays low throughout.
+    stop = dict(low_ns=STANDBY_STOP_NS, measured=True)
+    late = dict(launch_ns=STANDBY_STOP_NS + LAUNCH_NS)
+    cycles = [write(word, FULL) for word in range(WORDS)] + [read(3), idle(**stop)]
+    cycles += [write(0, 0, **late)] + [write(word, 0) for word in range(1, WORDS)] + [read(12), idle(**stop)]
+    return cycles
+
+
+def standby_windows():
+    """STANDBY_TAIL_NS of each stopped clock, ending STANDBY_GUARD_NS before the inputs move again; ones first, then zeros."""
+    return [(name, end - STANDBY_GUARD_NS - STANDBY_TAIL_NS, end - STANDBY_GUARD_NS)
+            for name, (start, end) in zip(("ones", "zeros"), windows(sequence("standby")))]
+
+
+def keeper_hold():
+    # Word 0 holds 0 in every column and the other 15 words hold 1, the most
+    # leakage a column reading 0 can see. The read of word 0 is held high 2 us.
+    cycles = [write(word, FULL) for word in range(1, WORDS)] + [write(0, 0)]
+    return cycles + [read(5), read(0, high_ns=2000.0, measured=True), read(0)]
+
+
+def edge_race():
+    # Each block is run with its inputs launched just after the rising edge,
+    # at the setup limit and at the hold limit. A write of word 15 is followed
+    # by an idle cycle at A = 0, where a stray write wordline at the falling
+    # edge would copy word 15 into word 0, and then by a read of word 0. A read
+    # of word 3 then a write of word 12 moves the address between the enables.
+    cycles = [write(0, 0xAAAA), write(3, 0x3C3C)]
+    for launch, data in ((LAUNCH_NS, 0x5A5A), (PERIOD_NS - SETUP_NS, 0xA5A5), (HOLD_NS, 0x6969)):
+        timing = dict(launch_ns=launch)
+        cycles += [write(15, 0x5555, **timing), idle(**timing), read(0, **timing),
+                   read(3, **timing), write(12, data, **timing), read(12, **timing)]
+    return cycles
+
+
+SEQUENCES = {"macro_rw": macro_rw, "power": power, "access": access, "standby": standby, "keeper_hold": keeper_hold,
+             "edge_race": edge_race}
+
+
+# TIMING
+
+def with_reset(cycles):
+    return [idle(reset=True) for _ in range(RESET_CYCLES)] + list(cycles) + [idle()]
+
+
+def edges(cycles):
+    """Rising-edge times in ns."""
+    times, now = [], FIRST_EDGE_NS
+    for cycle in cycles:
+        times.append(now)
+        now += cycle.high_ns + cycle.low_ns
+    return times
+
+
+def stop_ns(cycles):
+    return edges(cycles)[-1] + cycles[-1].high_ns + cycles[-1].low_ns
+
+
+def windows(cycles):
+    """Start and end in ns of each run of measured cycles, edge to edge."""
+    found, times = [], edges(cycles) + [stop_ns(cycles)]
+    for index, cycle in enumerate(cycles):
+        if cycle.measured and (index == 0 or not cycles[index - 1].measured):
+            found.append([times[index], None])
+        if cycle.measured and (index + 1 == len(cycles) or not cycles[index + 1].measured):
+            found[-1][1] = times[index + 1]
+    return [tuple(window) for window in found]
+
+
+def expected_reads(cycles):
+    """(edge, strobe times, address, word) for every read, from a plain memory model."""
+    memory, times, reads = {}, edges(cycles) + [stop_ns(cycles)], []
+    for index, cycle in enumerate(cycles):
+        if cycle.reset or not cycle.en:
+            continue
+        if cycle.we:
+            memory[cycle.address] = cycle.data
+            continue
+        if cycle.address not in memory:
+            raise ValueError(f"cycle {index} reads word {cycle.address} before any write")
+        strobes = (times[index] + cycle.high_ns - HIGH_STROBE_NS, times[index + 1] - STROBE_BEFORE_NS)
+        reads.append((times[index], strobes, cycle.address, memory[cycle.address]))
+    return reads
+
+
+def levels(cycles):
+    """Per input pin, the level that each cycle's inputs carry (reset cycles drive RST_N low)."""
+    pins = {"rst_n": [], "en": [], "we": []}
+    pins |= {f"a{bit}": [] for bit in range(4)} | {f"d{bit}": [] for bit in range(BITS)}
+    for cycle in cycles:
+        pins["rst_n"].append(not cycle.reset)
+        pins["en"].append(cycle.en)
+        pins["we"].append(cycle.we)
+        for bit in range(4):
+            pins[f"a{bit}"].append(bool(cycle.address >> bit & 1))
+        for bit in range(BITS):
+            pins[f"d{bit}"].append(bool(cycle.data >> bit & 1))
+    return pins
+
+
+# PWL
+
+def _pwl(points):
+    words = []
+    for time, high in points:
+        words.append(f"{time:.4f}n {'{vdd}' if high else '0'}")
+    return " ".join(words)
+
+
+def clock_points(cycles):
+    points = [(0.0, False)]
+    for edge, cycle in zip(edges(cycles), cycles):
+        points += [(edge, False), (edge + EDGE_NS, True), (edge + cycle.high_ns, True), (edge + cycle.high_ns + EDGE_NS, False)]
+    return points
+
+
+def input_points(cycles, values):
+    """Each cycle's value is launched after the previous rising edge; the first holds from time zero."""
+    times, points = edges(cycles), [(0.0, values[0])]
+    for index in range(1, len(cycles)):
+        if values[index] != values[index - 1]:
+            start = times[index - 1] + cycles[index].launch_ns
+            points += [(start, values[index - 1]), (start + EDGE_NS, values[index])]
+    return points
+
+
+def storage_nodes():
+    return [f"xdut.xarray.xc{column}.xb{row}.{node}" for column in range(BITS) for row in range(WORDS) for node in ("q", "qb")]
+
+
+def include(cycles, name):
+    lines = [f"* Generated by python3 -m dav8t.stimulus {name}; edit dav8t/stimulus.py, not this file.",
+             f"* {len(cycles)} cycles, {stop_ns(cycles):.1f} ns", ""]
+    sources = {"clk": clock_points(cycles)} | {pin: input_points(cycles, values) for pin, values in levels(cycles).items()}
+    for pin, points in sources.items():
+        lines.append(f"V{pin}_src {pin}_src 0 PWL({_pwl(points)})")
+        lines.append(f"XB{pin} {pin} {pin}_src vtb 0 sg13g2_buf_4")
+    lines.append(f".param tstop={stop_ns(cycles):.4f}n")
+    for number, (start, end) in enumerate(windows(cycles)):
+        lines.append(f".param window{number}_start={start:.4f}n window{number}_end={end:.4f}n")
+    if name == "standby":
+        lines += [f".save v({node})" for node in storage_nodes()]
+    return "\n".join(lines) + "\n"
+
+
+def sequence(name):
+    if name not in SEQUENCES:
+        raise SystemExit(f"no sequence {name!r}; there are: {', '.join(SEQUENCES)}")
+    return with_reset(SEQUENCES[name]())
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", help=", ".join(SEQUENCES))
+    parser.add_argument("out", type=Path, nargs="?")
+    parser.add_argument("--windows", action="store_true", help="print the standby windows as arguments of dav8t.standby")
+    args = parser.parse_args()
+    if args.windows:
+        if args.bench != "standby":
+            raise SystemExit("--windows serves the standby bench only")
+        print(" ".join(f"--window {name}:{start * 1e-9:.6e}:{end * 1e-9:.6e}" for name, start, end in standby_windows()))
+        return
+    if args.out is None:
+        parser.error("the output file is needed")
+    cycles = sequence(args.bench)
+    expected_reads(cycles)
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(include(cycles, args.bench))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,124 @@
+dav8t datasheet
+===============
+
+dav8t is a 16-word by 16-bit single-port SRAM macro on IHP SG13G2 for a
+microcontroller's register and scratch store. It uses sg13_lv MOS only and
+runs from 1.08 to 1.32 V over -40 to 85 C. A word is a whole row, so there is
+no column multiplexer and no half-selected cell.
+
+The bitcell is the decoupled-read 8T cell. A two-transistor read buffer, gated
+by the storage node and by the read wordline, pulls a single-ended read
+bitline low, so a read never loads the storage nodes and the read SNM equals
+the hold SNM. Each read bitline carries 16 cells and is sensed by a skewed
+inverter with a conditional keeper and a transparent output latch.
+
+Every figure below is from the schematic, with estimated wire loads, in the
+run that is named beside it. The array is not drawn yet, so no figure is from
+an extracted layout.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Port
+     - Direction
+     - Description
+   * - CLK
+     - input
+     - Clock, 50% duty, 100 MHz nominal. It may stop in either phase.
+   * - EN
+     - input
+     - Access enable, sampled at the rising edge.
+   * - WE
+     - input
+     - Write when high, read when low, sampled with EN.
+   * - A[3:0]
+     - input
+     - Word address, sampled at the rising edge.
+   * - D[15:0]
+     - input
+     - Write data, sampled at the rising edge of a write.
+   * - Q[15:0]
+     - output
+     - Read data, valid from the access time after a read's rising edge
+       until the next read's rising edge.
+   * - RST_N
+     - input
+     - Asynchronous reset of the access enables, active low.
+   * - VDD, VSS
+     - supply
+     - One supply for array, periphery and controller.
+
+Operation
+---------
+
+A cycle starts at the rising edge of CLK. During the low phase the input
+latches are transparent, every read bitline is precharged and every wordline
+is low. At the rising edge the latches close. A read raises ``ren``, which
+turns the precharge off, opens the read wordline of the addressed row and opens
+the output latches. A write raises ``wen``, which opens the write wordline,
+and the write data flip-flops load D. At the falling edge the wordline closes,
+the output latch holds Q and the precharge turns on again.
+
+The latches for A, EN and WE take a new value only after ``ren`` and ``wen``
+have fallen at the far end of the decoder, so that no other row's wordline can
+open while the address moves. Reset clears the enable latches only, so a reset
+during a write closes the wordline without moving the address, and the word
+being written is left undefined.
+
+Q falls to 0 when the output latch opens at a read's rising edge and rises
+again when a 1 is read. Q is therefore valid only from the access time on.
+
+The write data flip-flops are clocked through a clock gate that is open only
+for writes, and while RST_N is low, so that ``wdata`` is defined after reset.
+
+Timing
+------
+
+Input setup and hold are given at the pins, against the 50% point of the
+rising edge of CLK.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Parameter
+     - Value
+     - Run
+   * - Setup of A, EN, WE and D
+     - 0.6 ns
+     - ``edge_race``, inputs launched 0.6 ns before the edge
+   * - Hold of A, EN, WE and D
+     - 0.1 ns
+     - ``edge_race``, inputs launched 0.1 ns after the edge
+
+The hold time is set below the clock to output of a kit flip-flop at the fast
+corner, so a processor's flip-flops can drive the pins directly.
+
+Changes from the subthreshold original
+--------------------------------------
+
+The cell was published for subthreshold operation, with its read buffer
+sized for leakage and a peripheral footer driver. dav8t runs at nominal
+supply, so:
+
+- The read buffer is sized for read current at 1.08 V (both devices 0.5 um),
+  because access time and not leakage is the main figure here.
+- The read buffer's foot is tied to VSS. There is no footer driver and no
+  supply control of the cell, because at nominal supply the read current is
+  thousands of times the leakage of 15 unselected ports.
+- A read bitline carries 16 cells instead of hundreds, because bitline
+  leakage sets the column height, and a keeper holds a read of 0 for any clock
+  period.
+- Sensing is one skewed inverter on a full-swing bitline. There is no
+  sense-amplifier redundancy, because the swing is a large share of VDD.
+- The decoder is static and the wordlines are timed by the clock phases.
+
+Figures
+-------
+
+The figures and the runs that made them are listed in the README's results
+table, which is written from the last sign-off run.

@@ -1,0 +1,85 @@
+Design notes
+============
+
+Each failure met while the design was built, with its cause and its fix. The
+run that showed it is named, and the corner where it matters.
+
+Sense output stage too slow
+---------------------------
+
+The first sense took 280 ps from its skewed inverter to Q at ss, -40 C,
+1.08 V, against 300 ps budgeted for the whole sense. The clocked inverter of
+the latch had two stacked 0.3 um NMOS driving the latch node and a 1.8 um
+output gate. We widened the stack to 0.8 um and the output PMOS to 1.6 um, and
+shortened the keeper to 1 um so that its gate loads the skewed inverter less.
+The stage now takes 190 ps (a one-column read-path deck run by hand, not kept).
+
+Enable latches cleared through their data input
+-----------------------------------------------
+
+Yosys folded the asynchronous clear of the EN and WE latches into the gate
+and data inputs of plain latches, which races when reset is released. The
+kit's resettable latch (now sg13g2_dllrq_1) is placed by hand in the RTL
+under ``SYNTHESIS``, and the synthesis script fails unless it is there.
+
+Decoder over its budget
+-----------------------
+
+The first decoder buffered each enable through two inverters before the row
+gates, six stages from ``ren`` to the read wordline, and took 430 ps at ss
+against 400 ps. The enable pin now drives its active-low line through one
+skewed inverter and the row gate has the enable device next to its output.
+The path is four stages and 298 ps (``decoder`` bench at ss).
+
+Decoder bench stuck at the metastable point
+-------------------------------------------
+
+Without initial conditions, the operating point of the decoder bench left all
+256 cells near their metastable point and had not converged after 15 minutes.
+The bench now sets every cell with ``.ic``. The whole-macro benches converge
+by source stepping and write every word that they read.
+
+Write data lost at the hold limit
+---------------------------------
+
+With inputs launched 150 ps after the edge, ``edge_race`` at tt read 0x0000
+from a word written with 0xA5A5. The data flip-flops are clocked through the
+write-enable clock gate, so they sampled D about one cell delay after the
+clock pin, when the next cycle's D had already arrived. D now passes a
+low-transparent latch that closes on the clock pin itself, and the gated
+flip-flops take the latch output.
+
+Write turned into a read at ss
+------------------------------
+
+The first build of that fix let synthesis put an OR3 and an inverter between
+the clock pin and the EN and WE latches, which also drove every address latch.
+At ss, -40 C, those latches closed about 0.4 ns after the edge, and
+``edge_race`` with inputs launched 0.3 ns after the edge saw a write of word
+15 become a read after 1 ns, with the write wordline open for only part of
+the cycle. Every input latch now closes on the clock pin itself. A, EN and WE
+keep their old value through a multiplexer in front of the latch while either
+far-end return is high, instead of through the latch enable. The multiplexers
+and latches are placed by hand, because synthesis folds the multiplexer back
+into the enable. ``edge_race`` now launches every input 100 ps after the edge,
+the clock to output of a kit flip-flop at the fast corner, and passes at ss
+and tt.
+
+Standby window overlapped the next write
+----------------------------------------
+
+A unit test of the stimulus found that the standby window for all ones ended
+at the rising edge after the stop, 4.7 ns after EN and WE of the next write
+had been launched. The windows now end 10 ns before the next edge.
+
+Whole-macro runs too slow
+-------------------------
+
+At ``reltol=1e-4`` with ngspice's default solver the access sequence (135 ns)
+took 14 CPU minutes at tt, so ``macro_rw`` would have taken over an hour a
+corner. With ``reltol=1e-3`` and KLU it takes 3.3 minutes. A deck that held a
+netlist ``.meas`` beside a ``run`` in its control block was simulated twice by
+batch ngspice, so the power bench measures in the control block. The access time at
+tt moved from 0.918 ns to 0.939 ns (2%), which we accept for every bench. The
+maximum step is 250 ps in the long decks and 100 ps where a short pulse
+matters, and it changed the run time by less than 15%.

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading alone, and each finding
+below was fixed in the plan before the blocks were drawn up. A second reading
+of the plan and the specification added the cases marked S. Every row names
+the run that covers it. A run that is not built yet says so, and its item
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A read of 0 beside 15 ones at ff or fs, 85 C, floats after the
+       precharge turns off. With a slow or stopped clock the bitline droops to
+       the trip point and the transparent latch passes a 1.
+     - Serious
+     - Conditional keeper on each read bitline, a long-channel PMOS gated by
+       the skewed inverter's output, between 3 times the port leakage at ff
+       85 C and 15% of the read current at ss -40 C.
+     - ``keeper_hold`` at ff and fs, 85 C, 1.08 and 1.32 V (row
+       keeper_hold); ``access`` at ss, both temperatures, with the keeper.
+   * - R2
+     - After a write of word 15, a cycle at A = 0 launched just after the edge
+       lets the address win the race against the falling ``wen`` and pulse
+       row 0's write wordline while the write bitlines still carry word 15.
+     - Serious
+     - The controller's A, EN and WE latches open only while CLK, REN_FAR and
+       WEN_FAR are all low. REN_FAR and WEN_FAR come from a replica row driver
+       at the far end of the decoder. Reset clears only the enable latches.
+     - ``edge_race`` at every corner (rows stray_wordline and
+       edge_race_data), ``macro_rw``'s write i, read i+2 sequence.
+   * - R3
+     - A floating read bitline reading 0 beside a read bitline reading 1 is
+       pulled down by 3 to 5 fF of coupling at sf -40 C.
+     - Serious
+     - Columns are mirrored so that each read bitline lies between its own two
+       write bitlines, which are still during a read, and no read bitline
+       meets another. The whole array is to be extracted with its neighbours.
+     - ``access`` prints the lowest read bitline of a column reading 0 against
+       the sense's DC trip point (row read0_margin at sf). The extracted
+       array is not drawn yet.
+   * - R4
+     - The standby figure was taken from ngspice's operating point, which can
+       leave cells near the metastable point.
+     - Serious
+     - Reset, write all ones and then all zeros, read one word, stop the clock
+       low with EN low, wait 100 ns and integrate over 100 ns. No figure when
+       a storage node or Q is more than 5% of VDD from a rail.
+     - ``standby`` at ff, 1.2 V, 27 C, with its guard, both patterns.
+   * - R5
+     - The sign-off run did not fit its CPU budget.
+     - Serious
+     - One bitcell bench gives SNM and write margin from shared runs, whole
+       macro decks give tmax and save only what they measure, faults aim at
+       short benches.
+     - CPU time of each bench at tt, recorded in the README.
+   * - R6
+     - The standby split under-counted the controller.
+     - Minor
+     - Core 0.3, read port 0.2, periphery 0.25 and controller 0.5 nA a bit.
+     - ``standby``; a controller-only run at the same point is not built yet.
+   * - R7
+     - The first two access stages cannot be met with kit gates in the first
+       budget.
+     - Minor
+     - 450 ps for CLK to ``ren`` and 400 ps for ``ren`` to the read wordline.
+     - ``access`` prints clk_to_ren_ns, ren_to_rwl_ns, rwl_to_trip_ns and
+       trip_to_q_ns for the slowest bit.
+   * - R8
+     - The power split under-counted clock and controller.
+     - Minor
+     - Re-split budget of 2.5 pJ a cycle. The data flip-flops' clock is gated
+       by the write enable.
+     - ``power`` at tt.
+   * - R9
+     - Q is not valid between a read's rising edge and its access time,
+       because the output latch opens on a precharged bitline.
+     - Minor
+     - None in the circuit. The datasheet states Q's valid window.
+     - ``access`` measures the last crossing of Q before the strobe;
+       ``readback`` checks Q at the end of the high phase and before the next
+       edge.
+   * - S1
+     - Inputs launched 300 ps after the edge at every corner hide a hold
+       failure on D, which is captured behind a clock gate.
+     - Serious
+     - Setup and hold of A, EN, WE and D are stated in the datasheet, and
+       ``edge_race`` launches all inputs at the hold limit as well as at
+       300 ps and at the setup limit.
+     - ``edge_race`` at every corner (row edge_race_data). The flow's minimum
+       input delay is not built yet.
+   * - S2
+     - The power bench can run without toggling a write bitline or flipping a
+       cell, if the array already holds the pattern that is written.
+     - Serious
+     - The power sequence preloads the inverse and then writes and reads back
+       each word in address order, so every measured write flips its 16 cells
+       and toggles all 32 write bitlines.
+     - ``power`` at tt, which also checks the data read back.

@@ -1,0 +1,101 @@
+// Access controller of the dav8t macro.
+module dav8t_ctrl (
+  input  logic        CLK,
+  input  logic        RST_N,
+  input  logic        EN,
+  input  logic        WE,
+  input  logic [3:0]  A,
+  input  logic [15:0] D,
+  input  logic        REN_FAR,
+  input  logic        WEN_FAR,
+  output logic [3:0]  addr,
+  output logic        ren,
+  output logic        wen,
+  output logic [15:0] wdata
+);
+
+  logic        returns_high;
+  logic [3:0]  address_latch;
+  logic [15:0] data_latch;
+  logic        enable_latch;
+  logic        write_latch;
+  logic        data_load;
+  logic        data_clock;
+
+  // INPUT LATCHES
+  // Every input latch is transparent while CLK is low and closes on the clock
+  // pin itself, so that the hold time at the pins stays below a kit flip-flop's
+  // clock to output. A, EN and WE also hold their old value until both
+  // far-end returns have fallen, because a wordline that is still open would
+  // pulse on another row while the address moves.
+  assign returns_high = REN_FAR | WEN_FAR;
+
+`ifdef SYNTHESIS
+  // The multiplexer that keeps the old value is placed by hand with its latch,
+  // because synthesis would fold it into the latch enable and put a gate
+  // between the clock pin and the latch. Reset clears EN and WE alone, so that
+  // a reset during a write closes the wordline without moving the address
+  // under it. The address latches have the same cell with its reset tied off.
+  logic [3:0] address_next;
+  logic       enable_next;
+  logic       write_next;
+
+  for (genvar bit_index = 0; bit_index < 4; bit_index++) begin : address_bits
+    sg13g2_mux2_1 hold_cell (.A0(A[bit_index]), .A1(address_latch[bit_index]), .S(returns_high),
+                             .X(address_next[bit_index]));
+    sg13g2_dllrq_1 latch_cell (.D(address_next[bit_index]), .GATE_N(CLK), .RESET_B(1'b1),
+                               .Q(address_latch[bit_index]));
+  end
+
+  sg13g2_mux2_1  enable_hold (.A0(EN), .A1(enable_latch), .S(returns_high), .X(enable_next));
+  sg13g2_dllrq_1 enable_cell (.D(enable_next), .GATE_N(CLK), .RESET_B(RST_N), .Q(enable_latch));
+  sg13g2_mux2_1  write_hold  (.A0(WE), .A1(write_latch), .S(returns_high), .X(write_next));
+  sg13g2_dllrq_1 write_cell  (.D(write_next), .GATE_N(CLK), .RESET_B(RST_N), .Q(write_latch));
+`else
+  always_latch
+    if (!CLK && !returns_high)
+      address_latch <= A;
+
+  always_latch
+    if (!RST_N) begin
+      enable_latch <= 1'b0;
+      write_latch  <= 1'b0;
+    end else if (!CLK && !returns_high) begin
+      enable_latch <= EN;
+      write_latch  <= WE;
+    end
+`endif
+
+  // D needs no multiplexer, because wdata moves only at a write's rising edge.
+  // Its latch keeps D still while the clock gate delays the flip-flops.
+  always_latch
+    if (!CLK)
+      data_latch <= D;
+
+  assign addr = address_latch;
+
+  // WORDLINE ENABLES
+  assign ren = CLK & enable_latch & ~write_latch;
+  assign wen = CLK & enable_latch & write_latch;
+
+  // WRITE DATA
+  // The gate is also open during reset, so the registers load D at every
+  // rising edge and leave reset defined without a reset pin of their own.
+  assign data_load = (EN & WE) | ~RST_N;
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 data_gate (.CLK(CLK), .GATE(data_load), .GCLK(data_clock));
+`else
+  logic data_enable;
+
+  always_latch
+    if (!CLK)
+      data_enable <= data_load;
+
+  assign data_clock = CLK & data_enable;
+`endif
+
+  always_ff @(posedge data_clock)
+    wdata <= data_latch;
+
+endmodule

@@ -1,0 +1,154 @@
+* INPUT BUFFER
+.subckt dav8t_decoder_input IN OUT VDD VSS
+XMP  OUT IN VDD VDD sg13_lv_pmos w=0.60u l=0.13u   ; pin about 2 fF
+XMN  OUT IN VSS VSS sg13_lv_nmos w=0.40u l=0.13u   ; drives a true-rail inverter and two NANDs
+.ends dav8t_decoder_input
+
+* ADDRESS TRUE RAIL
+.subckt dav8t_decoder_address IN OUT VDD VSS
+XMP  OUT IN VDD VDD sg13_lv_pmos w=0.80u l=0.13u   ; two NAND inputs, equal rise and fall
+XMN  OUT IN VSS VSS sg13_lv_nmos w=0.40u l=0.13u   ; half the PMOS for a centred trip point
+.ends dav8t_decoder_address
+
+* PREDECODE NAND
+.subckt dav8t_decoder_predecode A B OUT VDD VSS
+XMPA OUT A   VDD VDD sg13_lv_pmos w=1.00u l=0.13u  ; deselects, has the low phase to do it
+XMPB OUT B   VDD VDD sg13_lv_pmos w=1.00u l=0.13u  ; as XMPA
+XMNA OUT A   mid VSS sg13_lv_nmos w=1.40u l=0.13u  ; stacked, 8 row gates and 3.8 fF of wire
+XMNB mid B   VSS VSS sg13_lv_nmos w=1.40u l=0.13u  ; as XMNA
+.ends dav8t_decoder_predecode
+
+* ENABLE INPUT
+* The pin drives the active-low enable line directly, so that the path to a
+* wordline has four stages. Most of the pin's capacitance goes to the NMOS,
+* which opens the wordlines.
+.subckt dav8t_decoder_enable IN LINE VDD VSS
+XMP  LINE IN VDD VDD sg13_lv_pmos w=0.70u l=0.13u  ; closes the wordlines, not timed
+XMN  LINE IN VSS VSS sg13_lv_nmos w=1.50u l=0.13u  ; about 55 fF of line, pin under 5 fF
+.ends dav8t_decoder_enable
+
+* ROW GATE AND DRIVER
+* The enable device sits next to the output, so that the selected row's stack
+* is already charged when the enable line falls.
+.subckt dav8t_decoder_row PA PB ENB WL VDD VSS
+XMPA nora PA   VDD  VDD sg13_lv_pmos w=2.00u l=0.13u  ; wide, loads only the untimed predecode line
+XMPB norb PB   nora VDD sg13_lv_pmos w=2.00u l=0.13u  ; as XMPA
+XMPE nor  ENB  norb VDD sg13_lv_pmos w=1.20u l=0.13u  ; 17 on the enable line, sets its load
+XMNA nor  PA   VSS  VSS sg13_lv_nmos w=0.30u l=0.13u  ; minimum, only holds an unselected row
+XMNB nor  PB   VSS  VSS sg13_lv_nmos w=0.30u l=0.13u  ; as XMNA
+XMNE nor  ENB  VSS  VSS sg13_lv_nmos w=0.30u l=0.13u  ; minimum, closing is not timed
+XMP1 drv  nor  VDD  VDD sg13_lv_pmos w=0.50u l=0.13u  ; closing edge only
+XMN1 drv  nor  VSS  VSS sg13_lv_nmos w=1.00u l=0.13u  ; skewed for the opening edge
+XMP2 WL   drv  VDD  VDD sg13_lv_pmos w=3.20u l=0.13u  ; about 25 fF of wordline at fanout 3
+XMN2 WL   drv  VSS  VSS sg13_lv_nmos w=1.00u l=0.13u  ; keeps coupling on an unselected line under 60 mV
+.ends dav8t_decoder_row
+
+* ENABLE RETURNS
+* A row gate that is always addressed sits at the far end of the enable line
+* and drives a copy of a wordline's gates and wire. A buffer follows it, so
+* that the return falls a buffer delay after the slowest real wordline.
+.subckt dav8t_decoder_read_return ENB FAR VDD VSS
+XROW VSS VSS ENB wl VDD VSS dav8t_decoder_row
+XMLOAD VSS wl VSS VSS sg13_lv_nmos w=8.00u l=0.13u  ; gate area of 16 read access devices
+CWIRE wl VSS 9.6f                                    ; row wire of the array, coupling taken to ground
+XMP1 mid  wl  VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; minimum, adds little to the copied load
+XMN1 mid  wl  VSS VSS sg13_lv_nmos w=0.30u l=0.13u  ; minimum, adds little to the copied load
+XMP2 FAR  mid VDD VDD sg13_lv_pmos w=1.00u l=0.13u  ; one latch-enable input and wire
+XMN2 FAR  mid VSS VSS sg13_lv_nmos w=0.50u l=0.13u  ; half the PMOS for a centred trip point
+.ends dav8t_decoder_read_return
+
+.subckt dav8t_decoder_write_return ENB FAR VDD VSS
+XROW VSS VSS ENB wl VDD VSS dav8t_decoder_row
+XMLOAD VSS wl VSS VSS sg13_lv_nmos w=9.60u l=0.13u  ; gate area of 32 write access devices
+CWIRE wl VSS 9.6f                                    ; row wire of the array, coupling taken to ground
+XMP1 mid  wl  VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; minimum, adds little to the copied load
+XMN1 mid  wl  VSS VSS sg13_lv_nmos w=0.30u l=0.13u  ; minimum, adds little to the copied load
+XMP2 FAR  mid VDD VDD sg13_lv_pmos w=1.00u l=0.13u  ; one latch-enable input and wire
+XMN2 FAR  mid VSS VSS sg13_lv_nmos w=0.50u l=0.13u  ; half the PMOS for a centred trip point
+.ends dav8t_decoder_write_return
+
+.subckt dav8t_decoder A0 A1 A2 A3 REN WEN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10
++ RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12
++ WWL13 WWL14 WWL15 REN_FAR WEN_FAR VDD VSS
+
+* INPUT BUFFERS
+XIA0 A0 addr0_n VDD VSS dav8t_decoder_input
+XIA1 A1 addr1_n VDD VSS dav8t_decoder_input
+XIA2 A2 addr2_n VDD VSS dav8t_decoder_input
+XIA3 A3 addr3_n VDD VSS dav8t_decoder_input
+
+XTRUE0 addr0_n addr0 VDD VSS dav8t_decoder_address
+XTRUE1 addr1_n addr1 VDD VSS dav8t_decoder_address
+XTRUE2 addr2_n addr2 VDD VSS dav8t_decoder_address
+XTRUE3 addr3_n addr3 VDD VSS dav8t_decoder_address
+
+* PREDECODERS
+* low0 to low3 decode A1:A0 and high0 to high3 decode A3:A2, all active low.
+XLOW0  addr1_n addr0_n low0  VDD VSS dav8t_decoder_predecode
+XLOW1  addr1_n addr0   low1  VDD VSS dav8t_decoder_predecode
+XLOW2  addr1   addr0_n low2  VDD VSS dav8t_decoder_predecode
+XLOW3  addr1   addr0   low3  VDD VSS dav8t_decoder_predecode
+XHIGH0 addr3_n addr2_n high0 VDD VSS dav8t_decoder_predecode
+XHIGH1 addr3_n addr2   high1 VDD VSS dav8t_decoder_predecode
+XHIGH2 addr3   addr2_n high2 VDD VSS dav8t_decoder_predecode
+XHIGH3 addr3   addr2   high3 VDD VSS dav8t_decoder_predecode
+
+* ENABLE LINES
+XEREN REN ren_line_n VDD VSS dav8t_decoder_enable
+XEWEN WEN wen_line_n VDD VSS dav8t_decoder_enable
+
+* COLUMN WIRES
+* 32 um each, 0.04 fF/um to ground and 0.08 fF/um to a neighbour taken as
+* ground.
+CWLOW0  low0       VSS 3.84f
+CWLOW1  low1       VSS 3.84f
+CWLOW2  low2       VSS 3.84f
+CWLOW3  low3       VSS 3.84f
+CWHIGH0 high0      VSS 3.84f
+CWHIGH1 high1      VSS 3.84f
+CWHIGH2 high2      VSS 3.84f
+CWHIGH3 high3      VSS 3.84f
+CWREN   ren_line_n VSS 3.84f
+CWWEN   wen_line_n VSS 3.84f
+
+* READ WORDLINES
+XR0  low0 high0 ren_line_n RWL0  VDD VSS dav8t_decoder_row
+XR1  low1 high0 ren_line_n RWL1  VDD VSS dav8t_decoder_row
+XR2  low2 high0 ren_line_n RWL2  VDD VSS dav8t_decoder_row
+XR3  low3 high0 ren_line_n RWL3  VDD VSS dav8t_decoder_row
+XR4  low0 high1 ren_line_n RWL4  VDD VSS dav8t_decoder_row
+XR5  low1 high1 ren_line_n RWL5  VDD VSS dav8t_decoder_row
+XR6  low2 high1 ren_line_n RWL6  VDD VSS dav8t_decoder_row
+XR7  low3 high1 ren_line_n RWL7  VDD VSS dav8t_decoder_row
+XR8  low0 high2 ren_line_n RWL8  VDD VSS dav8t_decoder_row
+XR9  low1 high2 ren_line_n RWL9  VDD VSS dav8t_decoder_row
+XR10 low2 high2 ren_line_n RWL10 VDD VSS dav8t_decoder_row
+XR11 low3 high2 ren_line_n RWL11 VDD VSS dav8t_decoder_row
+XR12 low0 high3 ren_line_n RWL12 VDD VSS dav8t_decoder_row
+XR13 low1 high3 ren_line_n RWL13 VDD VSS dav8t_decoder_row
+XR14 low2 high3 ren_line_n RWL14 VDD VSS dav8t_decoder_row
+XR15 low3 high3 ren_line_n RWL15 VDD VSS dav8t_decoder_row
+
+* WRITE WORDLINES
+XW0  low0 high0 wen_line_n WWL0  VDD VSS dav8t_decoder_row
+XW1  low1 high0 wen_line_n WWL1  VDD VSS dav8t_decoder_row
+XW2  low2 high0 wen_line_n WWL2  VDD VSS dav8t_decoder_row
+XW3  low3 high0 wen_line_n WWL3  VDD VSS dav8t_decoder_row
+XW4  low0 high1 wen_line_n WWL4  VDD VSS dav8t_decoder_row
+XW5  low1 high1 wen_line_n WWL5  VDD VSS dav8t_decoder_row
+XW6  low2 high1 wen_line_n WWL6  VDD VSS dav8t_decoder_row
+XW7  low3 high1 wen_line_n WWL7  VDD VSS dav8t_decoder_row
+XW8  low0 high2 wen_line_n WWL8  VDD VSS dav8t_decoder_row
+XW9  low1 high2 wen_line_n WWL9  VDD VSS dav8t_decoder_row
+XW10 low2 high2 wen_line_n WWL10 VDD VSS dav8t_decoder_row
+XW11 low3 high2 wen_line_n WWL11 VDD VSS dav8t_decoder_row
+XW12 low0 high3 wen_line_n WWL12 VDD VSS dav8t_decoder_row
+XW13 low1 high3 wen_line_n WWL13 VDD VSS dav8t_decoder_row
+XW14 low2 high3 wen_line_n WWL14 VDD VSS dav8t_decoder_row
+XW15 low3 high3 wen_line_n WWL15 VDD VSS dav8t_decoder_row
+
+* FAR-END RETURNS
+XFREN ren_line_n REN_FAR VDD VSS dav8t_decoder_read_return
+XFWEN wen_line_n WEN_FAR VDD VSS dav8t_decoder_write_return
+
+.ends dav8t_decoder

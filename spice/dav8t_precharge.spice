@@ -1,0 +1,34 @@
+.subckt dav8t_precharge REN RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11
++ RBL12 RBL13 RBL14 RBL15 VDD VSS
+
+* ENABLE BUFFER
+XMEP1 renb REN  VDD VDD sg13_lv_pmos w=0.40u l=0.13u   ; one small gate on the ren net
+XMEN1 renb REN  VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XMEP2 pre  renb VDD VDD sg13_lv_pmos w=2.40u l=0.13u   ; fanout 4 into 16 precharge gates and wire
+XMEN2 pre  renb VSS VSS sg13_lv_nmos w=1.20u l=0.13u
+
+* PRECHARGE LINE
+* The gate line runs the width of the array, 16 cells of 3 um.
+CWPRE pre VSS 5.8f
+
+* PRECHARGE DEVICES
+* Each recharges about 25 fF from ground within 0.3 ns at ss -40 C, and is
+* off before the read wordline rises because its path is two gates shorter.
+XMP0  RBL0  pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+XMP1  RBL1  pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+XMP2  RBL2  pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+XMP3  RBL3  pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+XMP4  RBL4  pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+XMP5  RBL5  pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+XMP6  RBL6  pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+XMP7  RBL7  pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+XMP8  RBL8  pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+XMP9  RBL9  pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+XMP10 RBL10 pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+XMP11 RBL11 pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+XMP12 RBL12 pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+XMP13 RBL13 pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+XMP14 RBL14 pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+XMP15 RBL15 pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+
+.ends dav8t_precharge

@@ -1,0 +1,113 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from dav8t.bitcell import main
+
+ROOT = Path(__file__).parent.parent
+
+
+def run(directory, capsys, vdd="1.2"):
+    status = main([str(directory), "--vdd", vdd])
+    output = capsys.readouterr()
+    return status, output.out, output.err
+
+
+@pytest.fixture
+def run_folder(samples, tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(samples, folder)
+    return folder
+
+
+def test_sample_figures(samples, capsys):
+    status, out, err = run(samples, capsys)
+
+    assert status == 0, err
+    lines = out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["read_snm_mv", "hold_snm_mv", "write_margin_mv"]
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+    assert figures["read_snm_mv"] == pytest.approx(figures["hold_snm_mv"], abs=0.01)
+    assert 300 < figures["read_snm_mv"] < 600
+    assert 420 < figures["write_margin_mv"] < 424
+
+
+def test_runs_as_a_module(samples):
+    result = subprocess.run(
+        [sys.executable, "-m", "dav8t.bitcell", str(samples), "--vdd", "1.2"],
+        cwd=ROOT, capture_output=True, text=True, check=False)
+
+    assert result.returncode == 0, result.stderr
+    assert len(result.stdout.splitlines()) == 3
+
+
+# NO FIGURES
+
+@pytest.mark.parametrize("vdd", ["1.08", "1.32"])
+def test_wrong_supply_fails(vdd, samples, capsys):
+    status, out, err = run(samples, capsys, vdd=vdd)
+
+    assert status == 1
+    assert out == ""
+    assert f"not 0 to {vdd} V" in err
+
+
+def test_missing_file_fails(run_folder, capsys):
+    (run_folder / "hold_rev.raw").unlink()
+
+    status, out, err = run(run_folder, capsys)
+
+    assert status == 1
+    assert out == ""
+    assert "hold_rev.raw" in err
+
+
+def test_truncated_write_sweep_prints_nothing(run_folder, capsys):
+    path = run_folder / "write.raw"
+    path.write_text("".join(path.read_text().splitlines(keepends=True)[:-4]))
+
+    status, out, err = run(run_folder, capsys)
+
+    assert status == 1
+    assert out == ""
+    assert "write.raw" in err and "point 350 holds 1 of 4 values" in err
+
+
+def test_missing_vector_fails(run_folder, capsys, write_raw):
+    from dav8t.rawfile import read_raw
+
+    vectors = read_raw(run_folder / "write.raw")
+    del vectors["v(xcell.qb)"]
+    write_raw(run_folder / "write.raw", vectors, plotname="DC transfer characteristic")
+
+    status, out, err = run(run_folder, capsys)
+
+    assert status == 1
+    assert out == ""
+    assert "v(xcell.qb) is missing" in err
+
+
+def test_text_in_a_number_fails(run_folder, capsys):
+    path = run_folder / "read_fwd.raw"
+    path.write_text(path.read_text().replace("e-01", "e-O1", 1))
+
+    status, out, err = run(run_folder, capsys)
+
+    assert status == 1
+    assert out == ""
+    assert "read_fwd.raw" in err and "is not a number" in err
+
+
+def test_response_in_place_of_forced_node_fails(run_folder, capsys):
+    path = run_folder / "read_fwd.raw"
+    text = path.read_text().replace("v(xcell.q)", "v(swap)").replace("v(xcell.qb)", "v(xcell.q)")
+    path.write_text(text.replace("v(swap)", "v(xcell.qb)"))
+
+    status, out, err = run(run_folder, capsys)
+
+    assert status == 1
+    assert out == ""
+    assert "not the forced node" in err

@@ -1,0 +1,225 @@
+import re
+import sys
+
+import pytest
+
+from dav8t import stimulus
+from dav8t.stimulus import FULL, Cycle, idle, read, write
+
+
+def pwl_sources(text):
+    """{pin: [(time in ns, level)]} from the PWL lines of an include."""
+    sources = {}
+    for pin, body in re.findall(r"^V(\w+)_src \w+ 0 PWL\((.*)\)$", text, re.M):
+        words = body.split()
+        sources[pin] = [(float(time.rstrip("n")), level == "{vdd}") for time, level in zip(words[::2], words[1::2])]
+    return sources
+
+
+def level_at(points, time):
+    """Level of a PWL at time, taking a ramp as still at its old level."""
+    return [high for when, high in points if when <= time][-1]
+
+
+def rounded(points):
+    return [(round(time, 6), high) for time, high in points]
+
+
+# EDGES AND WINDOWS
+
+def test_edges_follow_each_cycle_length():
+    cycles = [idle(), idle(high_ns=3.0, low_ns=200.0), idle(), idle()]
+
+    assert stimulus.edges(cycles) == [5.0, 15.0, 218.0, 228.0]
+    assert stimulus.stop_ns(cycles) == 238.0
+
+
+def test_windows_run_edge_to_edge():
+    cycles = [idle(), idle(measured=True), idle(measured=True), idle(), idle(measured=True, low_ns=95.0)]
+
+    assert stimulus.windows(cycles) == [(15.0, 35.0), (45.0, 145.0)]
+    assert stimulus.windows([idle(measured=True), idle()]) == [(5.0, 15.0)]
+
+
+def test_windows_of_the_benches():
+    assert stimulus.windows(stimulus.sequence("access")) == [(75.0, 95.0), (105.0, 125.0)]
+    assert stimulus.windows(stimulus.sequence("power")) == [(185.0, 505.0)]
+    assert stimulus.windows(stimulus.sequence("macro_rw")) == []
+
+
+def test_reset_cycles_come_first_and_an_idle_last():
+    cycles = stimulus.sequence("access")
+
+    assert [cycle.reset for cycle in cycles[:3]] == [True, True, False]
+    assert cycles[-1] == idle()
+    assert len(cycles) == 2 + 10 + 1
+
+
+# MEMORY MODEL
+
+def test_expected_reads_follow_the_latest_write():
+    cycles = [write(3, 0x1234), read(3), write(3, ~0x4110), idle(), read(3, high_ns=7.0), idle()]
+
+    reads = [(edge, tuple(round(time, 6) for time in strobes), address, word)
+             for edge, strobes, address, word in stimulus.expected_reads(cycles)]
+
+    assert reads == [(15.0, (19.9, 24.5), 3, 0x1234), (45.0, (51.9, 56.5), 3, 0xBEEF)]
+
+
+def test_read_before_write_fails():
+    with pytest.raises(ValueError, match="cycle 1 reads word 7 before any write"):
+        stimulus.expected_reads([write(6, 1), read(7)])
+
+
+def test_write_during_reset_is_not_a_write():
+    cycles = [Cycle(True, True, 4, 0x1111, reset=True), read(4)]
+
+    with pytest.raises(ValueError, match="reads word 4 before any write"):
+        stimulus.expected_reads(cycles)
+
+
+def test_macro_rw_words():
+    reads = stimulus.expected_reads(stimulus.sequence("macro_rw"))
+
+    assert len(reads) * stimulus.BITS == 512
+    assert reads[0][2:] == (2, 0x5555)
+    assert reads[1][2:] == (3, 0xAAAA)
+    assert reads[13][2:] == (15, 0xAAAA)
+    assert reads[14][2:] == (0, 0xAAAA)
+    assert reads[15][2:] == (1, 0x5555)
+    assert [word for _, _, _, word in reads[16:]] == [0xAAAA, 0x5555] * 8
+
+
+def test_edge_race_words():
+    reads = stimulus.expected_reads(stimulus.sequence("edge_race"))
+
+    assert len(reads) * stimulus.BITS == 144
+    assert [(address, word) for _, _, address, word in reads] == \
+        [(0, 0xAAAA), (3, 0x3C3C), (12, 0x5A5A), (0, 0xAAAA), (3, 0x3C3C), (12, 0xA5A5), (0, 0xAAAA), (3, 0x3C3C), (12, 0x6969)]
+
+
+def test_access_reads_alternate_in_every_column():
+    cycles = stimulus.sequence("access")
+    reads = stimulus.expected_reads(cycles)
+    measured = {edge for edge, cycle in zip(stimulus.edges(cycles), cycles) if cycle.measured}
+
+    for before, after in zip(reads, reads[1:]):
+        if after[0] in measured:
+            assert before[3] ^ after[3] == FULL
+    assert len(measured) == 4
+
+
+@pytest.mark.parametrize("name", stimulus.SEQUENCES)
+def test_every_read_follows_a_write_of_its_word(name):
+    written = set()
+    for cycle in stimulus.sequence(name):
+        if cycle.en and not cycle.reset:
+            if cycle.we:
+                written.add(cycle.address)
+            else:
+                assert cycle.address in written
+    assert stimulus.expected_reads(stimulus.sequence(name))
+
+
+# PWL SOURCES
+
+def test_clock_points():
+    points = rounded(stimulus.clock_points([idle(), idle(high_ns=2.0, low_ns=20.0)]))
+
+    assert points == [(0.0, False), (5.0, False), (5.05, True), (10.0, True), (10.05, False),
+                      (15.0, False), (15.05, True), (17.0, True), (17.05, False)]
+
+
+def test_inputs_are_launched_after_the_previous_edge():
+    cycles = [idle(), write(2, 0x8001), read(2, launch_ns=9.4), idle(launch_ns=0.15), idle()]
+    pins = stimulus.levels(cycles)
+
+    assert rounded(stimulus.input_points(cycles, pins["en"])) == [(0.0, False), (5.3, False), (5.35, True), (25.15, True), (25.2, False)]
+    assert rounded(stimulus.input_points(cycles, pins["we"])) == [(0.0, False), (5.3, False), (5.35, True), (24.4, True), (24.45, False)]
+    assert rounded(stimulus.input_points(cycles, pins["d15"])) == [(0.0, False), (5.3, False), (5.35, True), (24.4, True), (24.45, False)]
+    assert rounded(stimulus.input_points(cycles, pins["a1"])) == [(0.0, False), (5.3, False), (5.35, True), (25.15, True), (25.2, False)]
+    assert rounded(stimulus.input_points(cycles, pins["a0"])) == [(0.0, False)]
+
+
+def test_reset_releases_after_the_last_reset_edge():
+    cycles = stimulus.sequence("macro_rw")
+
+    assert rounded(stimulus.input_points(cycles, stimulus.levels(cycles)["rst_n"])) == [(0.0, False), (15.3, False), (15.35, True)]
+
+
+@pytest.mark.parametrize("name", stimulus.SEQUENCES)
+def test_include_sources_rise_in_time_and_stop_at_tstop(name):
+    cycles = stimulus.sequence(name)
+    text = stimulus.include(cycles, name)
+    sources = pwl_sources(text)
+
+    assert set(sources) == {"clk", "rst_n", "en", "we"} | {f"a{bit}" for bit in range(4)} | {f"d{bit}" for bit in range(16)}
+    assert text.count("sg13g2_buf_4") == len(sources)
+    for points in sources.values():
+        times = [time for time, _ in points]
+        assert all(later > earlier for earlier, later in zip(times, times[1:]))
+        assert times[-1] < stimulus.stop_ns(cycles)
+    assert f".param tstop={stimulus.stop_ns(cycles):.4f}n" in text
+
+
+@pytest.mark.parametrize("name", stimulus.SEQUENCES)
+def test_every_input_is_steady_from_the_edge_to_the_hold_limit(name):
+    cycles = stimulus.sequence(name)
+    sources = pwl_sources(stimulus.include(cycles, name))
+
+    for pin, values in stimulus.levels(cycles).items():
+        for edge, value in zip(stimulus.edges(cycles), values):
+            assert level_at(sources[pin], edge) == value, (pin, edge)
+            assert level_at(sources[pin], edge + stimulus.HOLD_NS) == value, (pin, edge)
+
+
+# STANDBY
+
+def test_standby_windows():
+    assert stimulus.standby_windows() == [("ones", 290.0, 390.0), ("zeros", 665.0, 765.0)]
+
+
+def test_standby_words_and_clock():
+    cycles = stimulus.sequence("standby")
+    clock = stimulus.clock_points(cycles)
+
+    assert [(address, word) for _, _, address, word in stimulus.expected_reads(cycles)] == [(3, FULL), (12, 0)]
+    for _, start, end in stimulus.standby_windows():
+        assert not level_at(clock, start)
+        assert not any(high for time, high in clock if start <= time < end)
+
+
+def test_standby_inputs_are_still_inside_the_windows():
+    sources = pwl_sources(stimulus.include(stimulus.sequence("standby"), "standby"))
+
+    for name, start, end in stimulus.standby_windows():
+        for pin, points in sources.items():
+            if pin != "clk":
+                assert not [time for time, _ in points if start <= time <= end], (name, pin)
+
+
+def test_standby_include_saves_the_storage_nodes():
+    text = stimulus.include(stimulus.sequence("standby"), "standby")
+
+    assert text.count(".save v(xdut.xarray.") == 2 * 16 * 16
+    assert ".save v(xdut.xarray.xc15.xb15.qb)" in text
+
+
+def test_windows_option(monkeypatch, capsys):
+    monkeypatch.setattr(sys, "argv", ["stimulus", "standby", "--windows"])
+    stimulus.main()
+
+    assert capsys.readouterr().out == "--window ones:2.900000e-07:3.900000e-07 --window zeros:6.650000e-07:7.650000e-07\n"
+
+
+def test_include_is_written(monkeypatch, tmp_path):
+    out = tmp_path / "stim" / "access.inc"
+    monkeypatch.setattr(sys, "argv", ["stimulus", "access", str(out)])
+    stimulus.main()
+
+    assert out.read_text().startswith("* Generated by python3 -m dav8t.stimulus access")
+
+
+def test_unknown_sequence_fails():
+    with pytest.raises(SystemExit, match="no sequence 'acess'"):
+        stimulus.sequence("acess")
