@@ -1,10 +1,61 @@
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-SAMPLES = Path(__file__).parent / "cases" / "bitcell_tt_1v2"
+# SYNTHETIC BITCELL
+VDD = 1.2
+STEP = 0.004  # DC sweep step
+GAIN = 12.0  # slope of the inverter at its trip point
+TRIP = 0.58
+FLIP = 0.4221  # WBL at which the write sweep flips, between two sweep points
+FLIP_WIDTH = 0.002
 
+
+def inverter(forced):
+    return VDD / (1 + np.exp(4 * GAIN * (np.asarray(forced, dtype=float) - TRIP) / VDD))
+
+
+def _bisect(function, low, high, count=60):
+    # Narrows every element to where function changes from positive to not.
+    for _ in range(count):
+        middle = (low + high) / 2
+        positive = function(middle) > 0
+        low = np.where(positive, middle, low)
+        high = np.where(positive, high, middle)
+    return low
+
+
+def largest_square(transfer, vdd, count=20001):
+    """Side in volts of the largest square in the q low lobe of a cell built from two copies of transfer.
+
+    The lower left corner is put on the curve q = transfer(qb) for every qb
+    from the metastable point up to VDD, and the square grows until its upper
+    right corner reaches qb = transfer(q). The q high lobe is the mirror
+    image of this one in the line q = qb.
+    """
+    metastable = _bisect(lambda voltage: transfer(voltage) - voltage, 0.0, vdd)
+    bottom = np.linspace(metastable, vdd, count)
+    left = transfer(bottom)
+    side = _bisect(lambda length: transfer(left + length) - bottom - length, np.zeros(count), np.full(count, vdd))
+    return float(side.max())
+
+
+def butterfly_sweeps():
+    sweep = np.linspace(0, VDD, round(VDD / STEP) + 1)
+    forward = {"v(v-sweep)": sweep, "v(xcell.q)": sweep, "v(xcell.qb)": inverter(sweep)}
+    reverse = {"v(v-sweep)": sweep, "v(xcell.q)": inverter(sweep), "v(xcell.qb)": sweep}
+    return forward, reverse
+
+
+def write_sweep():
+    wbl = np.linspace(VDD, -0.2, round((VDD + 0.2) / STEP) + 1)
+    q = VDD / (1 + np.exp(-(wbl - FLIP) / FLIP_WIDTH))
+    return {"v(v-sweep)": wbl, "v(wbl)": wbl, "v(xcell.q)": q, "v(xcell.qb)": VDD - q}
+
+
+# RAW FILES
 
 def _type_of(name):
     if name == "time":
@@ -41,5 +92,19 @@ def write_raw():
 
 
 @pytest.fixture
-def samples():
-    return SAMPLES
+def samples(tmp_path):
+    folder = tmp_path / "bitcell_tt_1v2"
+    folder.mkdir()
+    forward, reverse = butterfly_sweeps()
+
+    # The read port never touches the storage nodes, so read and hold share one butterfly.
+    for stem in ("read", "hold"):
+        write_raw_file(folder / f"{stem}_fwd.raw", forward, plotname="DC transfer characteristic")
+        write_raw_file(folder / f"{stem}_rev.raw", reverse, plotname="DC transfer characteristic")
+    write_raw_file(folder / "write.raw", write_sweep(), plotname="DC transfer characteristic")
+    return folder
+
+
+@pytest.fixture(scope="session")
+def sample_cell():
+    return SimpleNamespace(vdd=VDD, step=STEP, flip=FLIP, snm=largest_square(inverter, VDD), write=write_sweep())

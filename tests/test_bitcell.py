@@ -23,7 +23,7 @@ def run_folder(samples, tmp_path):
     return folder
 
 
-def test_sample_figures(samples, capsys):
+def test_sample_figures(samples, sample_cell, capsys):
     status, out, err = run(samples, capsys)
 
     assert status == 0, err
@@ -31,8 +31,8 @@ def test_sample_figures(samples, capsys):
     assert [line.split(" = ")[0] for line in lines] == ["read_snm_mv", "hold_snm_mv", "write_margin_mv"]
     figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
     assert figures["read_snm_mv"] == pytest.approx(figures["hold_snm_mv"], abs=0.01)
-    assert 300 < figures["read_snm_mv"] < 600
-    assert 420 < figures["write_margin_mv"] < 424
+    assert figures["read_snm_mv"] == pytest.approx(1e3 * sample_cell.snm, abs=1)
+    assert figures["write_margin_mv"] == pytest.approx(1e3 * sample_cell.flip, abs=1e3 * sample_cell.step)
 
 
 def test_runs_as_a_module(samples):

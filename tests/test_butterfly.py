@@ -70,7 +70,7 @@ def test_curves_need_not_share_a_grid_or_direction():
     assert result["snm"] == pytest.approx(9 / 35 * VDD, abs=1e-9)
 
 
-def test_sample_lobes_match_and_read_equals_hold(samples):
+def test_sample_lobes_match_and_read_equals_hold(samples, sample_cell):
     from dav8t.rawfile import read_raw
 
     figures = {}
@@ -80,10 +80,9 @@ def test_sample_lobes_match_and_read_equals_hold(samples):
         figures[stem] = static_noise_margin(
             forward["v(xcell.q)"], forward["v(xcell.qb)"], reverse["v(xcell.qb)"], reverse["v(xcell.q)"], VDD)
 
-    # The cell is symmetric and its read port never touches the storage nodes.
     assert figures["read"]["q_high"] == pytest.approx(figures["read"]["q_low"], abs=1e-4)
     assert figures["read"]["snm"] == pytest.approx(figures["hold"]["snm"], abs=1e-5)
-    assert 0.3 < figures["read"]["snm"] < 0.6
+    assert figures["read"]["snm"] == pytest.approx(sample_cell.snm, abs=1e-3)
 
 
 # LOST STATES

@@ -4,14 +4,15 @@ import pytest
 from dav8t.rawfile import RawFileError, read_raw, read_raw_with_types
 
 
-def test_sample_is_read_in_order(samples):
+def test_sample_is_read_in_order(samples, sample_cell):
     vectors = read_raw(samples / "write.raw")
 
     assert list(vectors) == ["v(v-sweep)", "v(wbl)", "v(xcell.q)", "v(xcell.qb)"]
     assert all(vector.shape == (351,) for vector in vectors.values())
     assert vectors["v(wbl)"][0] == pytest.approx(1.2)
-    assert vectors["v(xcell.qb)"][0] == pytest.approx(1.951744060639566e-01, rel=1e-12)
     assert vectors["v(wbl)"][-1] == pytest.approx(-0.2)
+    for name, vector in sample_cell.write.items():
+        np.testing.assert_allclose(vectors[name], vector, rtol=1e-14, atol=0)
 
 
 def test_names_are_lower_case_and_types_kept(tmp_path, write_raw):
@@ -32,9 +33,10 @@ def _edit(samples, tmp_path, change):
     return path
 
 
-def _drop_line(text, number):
+def _change_line(text, point, offset, change):
     lines = text.splitlines(keepends=True)
-    del lines[number]
+    start = next(number for number, line in enumerate(lines) if line.startswith(f" {point}\t"))
+    lines[start + offset] = change(lines[start + offset])
     return "".join(lines)
 
 
@@ -44,9 +46,9 @@ GARBLED = {
     "no points field": (lambda text: text.replace("No. Points: 301\n", ""), "'no. points' is missing"),
     "point count": (lambda text: text.replace("No. Points: 301", "No. Points: 302"), "301 points read, header says 302"),
     "truncated": (lambda text: "".join(text.splitlines(keepends=True)[:-3]), "point 300 holds 1 of 3 values"),
-    "value missing": (lambda text: _drop_line(text, 33), "point 5 holds 2 of 3 values"),
-    "text in a number": (lambda text: text.replace("1.199999911888489e+00", "1.1999999ll888489e+00", 1), "is not a number"),
-    "not finite": (lambda text: text.replace("1.199999911888489e+00", "nan", 1), "not finite"),
+    "value missing": (lambda text: _change_line(text, 5, 2, lambda line: ""), "point 5 holds 2 of 3 values"),
+    "text in a number": (lambda text: _change_line(text, 0, 2, lambda line: line.replace(".", ".ll", 1)), "is not a number"),
+    "not finite": (lambda text: _change_line(text, 0, 2, lambda line: "\tnan\n"), "not finite"),
     "complex": (lambda text: text.replace("Flags: real", "Flags: complex"), "only real data"),
     "binary": (lambda text: text.split("Values:")[0] + "Binary:\n\x00\x13\xf0\x3f", "binary data"),
     "no values": (lambda text: text.split("Values:")[0], "no Values: line"),

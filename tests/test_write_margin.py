@@ -33,14 +33,14 @@ def test_first_crossing_is_taken():
     assert write_margin(WBL, q, qb, VDD) == pytest.approx(0.5, abs=1e-9)
 
 
-def test_sample_flip_lies_between_its_sweep_points(samples):
+def test_sample_flip_lies_between_its_sweep_points(samples, sample_cell):
     from dav8t.rawfile import read_raw
 
     vectors = read_raw(samples / "write.raw")
     margin = write_margin(vectors["v(wbl)"], vectors["v(xcell.q)"], vectors["v(xcell.qb)"], VDD)
 
-    # q is still above qb at 0.424 V and below it at 0.420 V in this run.
-    assert 0.420 < margin < 0.424
+    wbl = vectors["v(wbl)"]
+    assert wbl[wbl < sample_cell.flip].max() < margin < wbl[wbl > sample_cell.flip].min()
 
 
 # UNUSABLE SWEEPS
