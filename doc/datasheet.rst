@@ -96,7 +96,55 @@ rising edge of CLK.
      - ``edge_race``, inputs launched 0.1 ns after the edge
 
 The hold time is set below the clock to output of a kit flip-flop at the fast
-corner, so a processor's flip-flops can drive the pins directly.
+corner, so a processor's flip-flops can drive the pins directly: the kit's
+standard-cell Liberty at the fast corner (1.32 V, -40 C) gives
+``sg13g2_dfrbpq_1`` at least 0.106 ns from clock to Q, at its sharpest clock
+and lightest load. In ``edge_race`` the clock pin passes the same kit buffer
+as the inputs but drives the larger load, so the inputs reach their pins less
+than 0.1 ns after the clock.
+
+Read access and its stages, for the slowest bit of a read of word 15 after
+word 0 (``access`` bench, schematic with estimated wire loads, sign-off run
+of 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Stage (ns)
+     - tt
+     - ss, -40 C
+     - ss, 85 C
+     - sf, -40 C
+   * - CLK to ``ren``
+     - 0.275
+     - 0.425
+     - 0.427
+     - 0.309
+   * - ``ren`` to read wordline
+     - 0.299
+     - 0.523
+     - 0.479
+     - 0.391
+   * - Read wordline to sense trip
+     - 0.131
+     - 0.233
+     - 0.216
+     - 0.186
+   * - Sense trip to Q
+     - 0.200
+     - 0.347
+     - 0.333
+     - 0.282
+   * - Access, CLK to Q
+     - 0.905
+     - 1.527
+     - 1.455
+     - 1.168
+
+The specification allows 3 ns at ss and 1.08 V at both temperatures, and
+2 ns at tt as a stretch. The wordline stage at ss is over the plan's budget
+of 0.4 ns (see the design notes).
 
 Changes from the subthreshold original
 --------------------------------------
@@ -121,4 +169,15 @@ Figures
 -------
 
 The figures and the runs that made them are listed in the README's results
-table, which is written from the last sign-off run.
+table, which is written from the sign-off run of 2026-12-24.
+
+.. image:: butterfly.png
+
+Read (solid) and hold (dotted) butterfly curves of one cell at tt, 1.08 V,
+mismatch sample 1 (``bitcell`` bench). They lie on each other, because the
+read port does not touch the storage nodes.
+
+.. image:: read_access.png
+
+A read of word 15 after word 0 at tt (``access`` bench): ``ren`` follows the
+clock, the read wordline opens, bit 0's read bitline falls and Q rises.

@@ -62,8 +62,8 @@ keep their old value through a multiplexer in front of the latch while either
 far-end return is high, instead of through the latch enable. The multiplexers
 and latches are placed by hand, because synthesis folds the multiplexer back
 into the enable. ``edge_race`` now launches every input 100 ps after the edge,
-the clock to output of a kit flip-flop at the fast corner, and passes at ss
-and tt.
+just under the clock to output of a kit flip-flop at the fast corner, and
+reads 144 of 144 bits at all five corners in the sign-off run of 2026-12-24.
 
 Standby window overlapped the next write
 ----------------------------------------
@@ -83,3 +83,16 @@ batch ngspice, so the power bench measures in the control block. The access time
 tt moved from 0.918 ns to 0.939 ns (2%), which we accept for every bench. The
 maximum step is 250 ps in the long decks and 100 ps where a short pulse
 matters, and it changed the run time by less than 15%.
+
+Read enable slow at ss (open)
+-----------------------------
+
+In the sign-off run of 2026-12-24, ``access`` at ss, -40 C, took 0.523 ns
+from ``ren`` to the read wordline against the plan's budget of 0.4 ns, though
+the decoder alone meets it (0.298 ns in the ``decoder`` bench at ss). The
+controller's ``ren`` comes from a minimum kit NOR2, which drives the decoder,
+the precharge row, all 16 sense latches and about 100 um of wire; its 10 to
+90% rise is 0.44 ns at tt and 0.65 ns at ss, -40 C, and the decoder's first
+stage switches late on that slope. Read access (1.527 ns against 3 ns) is
+met. The fix, a sized driver for ``ren`` at the controller's output, belongs
+to the polish of the blocks and stands in ``signoff/pending``.

@@ -34,7 +34,38 @@ run that covers each finding in [doc/design_review.rst](doc/design_review.rst).
 
 ## Results
 
-RESULTS
+Every figure is from the schematic with estimated wire loads, measured by
+`signoff run signoff/dav8t.toml` on 2026-12-24 at commit c3b6d01, whose
+circuits and benches are those of this tree. The array is not drawn yet, so
+the rows that the specification gives on the extracted array are measured on
+the schematic and stay open in `signoff/pending` (key extracted_rows).
+Mismatch rows are mean minus 3 sigma of 50 samples a corner.
+
+| Row | Specification | dav8t | Run (bench, corner, netlist) |
+|---|---|---|---|
+| function_typical | at least 512 bits right | 512 | macro_rw, tt, schematic |
+| function_corners | at least 512 bits right | 512 at each corner | macro_rw, tt ss ff sf fs, schematic |
+| read_access | at most 3 ns | 1.527 ns | access, ss 1.08 V -40 C, schematic (1.455 ns at 85 C) |
+| access_typical (stretch) | at most 2 ns | 0.905 ns | access, tt, schematic |
+| read_snm | at least 150 mV | 371 mV | bitcell, ff 1.08 V, schematic with mismatch |
+| write_margin | at least 100 mV | 197 mV | bitcell, sf 1.08 V, schematic with mismatch |
+| hold_snm_standby (stretch) | at least 0 mV | 240 mV | bitcell, fs 0.7 V, schematic with mismatch |
+| read_current_ratio | at least 30 | 7288 | ion_ioff, ff 85 C 1.08 V, schematic |
+| standby_leakage | at most 1.5 nA a bit | 1.177 nA | standby, ff 1.2 V 27 C, schematic with the controller's gates |
+| average_power | at most 300 uW | 228.5 uW | power, tt 1.2 V 27 C, schematic with the controller's gates |
+| controller_reset | no unknown output | 0 | controller (Icarus reset test) |
+| controller_bench | no failed check | not measured | the model and its bench are not built yet |
+| controller_slack, controller_route | slack at least 0, no violation | not measured | the controller's flow is not built yet |
+| model_access (stretch) | no limit | not measured | the model is not built yet |
+| keeper_hold (own row) | no read-0 error | 0 | keeper_hold, ff and fs at 1.08 and 1.32 V, 85 C, schematic |
+| stray_wordline (own row) | at most 100 mV | 64 mV | edge_race, ff, schematic |
+| edge_race_data (own row) | 144 of 144 bits | 144 at each corner | edge_race, tt ss ff sf fs, schematic |
+| read0_margin (own row) | at least 100 mV | 460 mV | access, sf 1.08 V -40 C, schematic |
+
+The butterfly curves of one cell and a read of word 15 after word 0 are in
+[doc/butterfly.png](doc/butterfly.png) (bitcell bench, tt, 1.08 V, sample 1)
+and [doc/read_access.png](doc/read_access.png) (access bench, tt), both from
+the same run and drawn by `python3 -m dav8t.plots`.
 
 ## Sign-off
 
@@ -68,7 +99,28 @@ Python packages and any missing Debian tools, then runs `make all` and
 
 ## CPU time
 
-CPUTIME
+CPU time of each bench at tt, measured on 2026-12-24 as the user and system
+time of `signoff sim signoff/dav8t.toml BENCH --corner tt` under
+`/usr/bin/time`, with seven such commands sharing the 8 cores. No ngspice
+run took more CPU time than wall time, so each ran on one thread. A bench whose rows name temperatures or supplies runs
+once for each at tt.
+
+| Bench | Runs at tt | CPU minutes | Per run |
+|---|---|---|---|
+| macro_rw | 1 | 18.0 | 18.0 |
+| power | 1 | 12.8 | 12.8 |
+| keeper_hold | 2 (1.08 and 1.32 V) | 12.6 | 6.3 |
+| access | 3 (27, -40 and 85 C) | 11.0 | 3.7 |
+| standby | 1 | 8.4 | 8.4 |
+| edge_race | 1 | 6.2 | 6.2 |
+| decoder | 1 | 1.0 | 1.0 |
+| bitcell | 100 (50 samples at 1.08 and at 0.7 V) | 1.0 | 0.01 |
+| ion_ioff | 2 (1.08 and 1.32 V) | 0.06 | 0.03 |
+
+macro_rw stays under 25 CPU minutes a corner: in the whole sign-off run its
+five corners took from 16.2 (ff) to 18.2 minutes (ss) of wall time each,
+which bounds the CPU time of a run on one thread. The whole sign-off run,
+`signoff run signoff/dav8t.toml`, took 24.1 minutes of wall time on 8 cores.
 
 ## Layout of the repository
 
