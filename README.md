@@ -121,6 +121,9 @@ macro_rw stays under 25 CPU minutes a corner: in the whole sign-off run its
 five corners took from 16.2 (ff) to 18.2 minutes (ss) of wall time each,
 which bounds the CPU time of a run on one thread. The whole sign-off run,
 `signoff run signoff/dav8t.toml`, took 24.1 minutes of wall time on 8 cores.
+The whole of `.ci/run`, on a clean clone of commit 1b87c0c with an empty HOME,
+took 25.2 minutes of wall time on 8 cores on 2026-12-24, ended SIGNOFF OPEN
+with nothing failing outside `signoff/pending`, and printed the same figures.
 
 ## Layout of the repository
 
