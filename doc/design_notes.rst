@@ -92,7 +92,8 @@ from ``ren`` to the read wordline against the plan's budget of 0.4 ns, though
 the decoder alone meets it (0.298 ns in the ``decoder`` bench at ss). The
 controller's ``ren`` comes from a minimum kit NOR2, which drives the decoder,
 the precharge row, all 16 sense latches and about 100 um of wire; its 10 to
-90% rise is 0.44 ns at tt and 0.65 ns at ss, -40 C, and the decoder's first
-stage switches late on that slope. Read access (1.527 ns against 3 ns) is
+90% rise is 0.44 ns at tt and 0.65 ns at ss, -40 C, against the sharp
+edge of the ``decoder`` bench. That slope is the likely cause; no run with a
+sized driver has shown it yet. Read access (1.527 ns against 3 ns) is
 met. The fix, a sized driver for ``ren`` at the controller's output, belongs
 to the polish of the blocks and stands in ``signoff/pending``.
