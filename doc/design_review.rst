@@ -74,8 +74,8 @@ stands in ``signoff/pending``.
      - ``access`` prints clk_to_ren_ns, ren_to_rwl_ns, rwl_to_trip_ns and
        trip_to_q_ns for the slowest bit. At ss, -40 C, CLK to ``ren`` is
        0.425 ns and ``ren`` to the read wordline 0.523 ns, over its budget,
-       most likely because of the slow ``ren`` edge; this stands in ``signoff/pending``
-       (key ren_driver).
+       most likely because of the slow ``ren`` edge; this stands in
+       ``signoff/pending`` (key ren_driver).
    * - R8
      - The power split under-counted clock and controller.
      - Minor

@@ -102,8 +102,8 @@ Python packages and any missing Debian tools, then runs `make all` and
 CPU time of each bench at tt, measured on 2026-12-24 as the user and system
 time of `signoff sim signoff/dav8t.toml BENCH --corner tt` under
 `/usr/bin/time`, with seven such commands sharing the 8 cores. No ngspice
-run took more CPU time than wall time, so each ran on one thread. A bench whose rows name temperatures or supplies runs
-once for each at tt.
+run took more CPU time than wall time, so each ran on one thread. A bench
+whose rows name temperatures or supplies runs once for each at tt.
 
 | Bench | Runs at tt | CPU minutes | Per run |
 |---|---|---|---|
