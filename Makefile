@@ -2,9 +2,13 @@ PYTHON ?= python3
 # abc hangs under a long TMPDIR.
 export TMPDIR := /tmp
 
-.PHONY: all test check clean stimulus netlists
+.PHONY: all setup test check clean stimulus netlists
 
-all: netlists ctrl stimulus
+all: setup netlists ctrl stimulus
+
+# PYTHON PACKAGES
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -12,6 +12,7 @@ from .write_margin import write_margin
 Q = "v(xcell.q)"
 QB = "v(xcell.qb)"
 WBL = "v(wbl)"
+WBLB = "v(wblb)"
 
 
 def _vectors(path, names):
@@ -52,12 +53,20 @@ def measure(directory, vdd):
         "read_snm_mv": 1e3 * _butterfly(directory, "read", vdd),
         "hold_snm_mv": 1e3 * _butterfly(directory, "hold", vdd),
     }
-    path = directory / "write.raw"
-    vectors = _vectors(path, (WBL, Q, QB))
-    try:
-        figures["write_margin_mv"] = 1e3 * write_margin(vectors[WBL], vectors[Q], vectors[QB], vdd)
-    except ValueError as error:
-        raise ValueError(f"{path.name}: {error}") from None
+
+    # WRITE MARGIN
+    # Each side of the cell is written in its own sweep, and under mismatch
+    # the weaker side sets the yield.
+    sides = {}
+    for side, name, line, falling, other in (("wbl", "write.raw", WBL, Q, QB), ("wblb", "write_b.raw", WBLB, QB, Q)):
+        path = directory / name
+        vectors = _vectors(path, (line, Q, QB))
+        try:
+            sides[side] = 1e3 * write_margin(vectors[line], vectors[falling], vectors[other], vdd)
+        except ValueError as error:
+            raise ValueError(f"{path.name}: {error}") from None
+    figures["write_margin_mv"] = min(sides.values())
+    figures |= {f"write_margin_{side}_mv": value for side, value in sides.items()}
     return figures
 
 

@@ -2,6 +2,8 @@
 
 import argparse
 import dataclasses
+import os
+import random
 from pathlib import Path
 
 WORDS = 16
@@ -15,6 +17,7 @@ STROBE_BEFORE_NS = 0.5  # read data is checked this long before the next rising 
 HIGH_STROBE_NS = 0.1    # and this long before the falling edge of the read itself
 FULL = (1 << BITS) - 1
 SETUP_NS = 0.6        # input setup and hold to the rising edge at the pins
+ENABLE_SETUP_NS = 1.2  # EN and WE also gate the write data path
 HOLD_NS = 0.1
 STANDBY_STOP_NS = 200.0
 STANDBY_TAIL_NS = 100.0
@@ -30,6 +33,7 @@ class Cycle:
     high_ns: float = PERIOD_NS / 2
     low_ns: float = PERIOD_NS / 2
     launch_ns: float = LAUNCH_NS   # after the previous rising edge
+    enable_launch_ns: float = None  # EN and WE, when they move apart from the other inputs
     measured: bool = False         # inside the window that a bench integrates
     reset: bool = False
 
@@ -101,20 +105,40 @@ def keeper_hold():
 
 def edge_race():
     # Each block is run with its inputs launched just after the rising edge,
-    # at the setup limit and at the hold limit. A write of word 15 is followed
-    # by an idle cycle at A = 0, where a stray write wordline at the falling
-    # edge would copy word 15 into word 0, and then by a read of word 0. A read
-    # of word 3 then a write of word 12 moves the address between the enables.
+    # at the setup limits and at the hold limit. A write of word 15 is
+    # followed by an idle cycle at A = 0, where a stray write wordline at the
+    # falling edge would copy word 15 into word 0. An idle then a write, and a
+    # read then a write, move EN and WE in front of the write data path.
     cycles = [write(0, 0xAAAA), write(3, 0x3C3C)]
-    for launch, data in ((LAUNCH_NS, 0x5A5A), (PERIOD_NS - SETUP_NS, 0xA5A5), (HOLD_NS, 0x6969)):
-        timing = dict(launch_ns=launch)
-        cycles += [write(15, 0x5555, **timing), idle(**timing), read(0, **timing),
-                   read(3, **timing), write(12, data, **timing), read(12, **timing)]
+    blocks = ((LAUNCH_NS, None, 0x5A5A), (PERIOD_NS - SETUP_NS, PERIOD_NS - ENABLE_SETUP_NS, 0xA5A5),
+              (HOLD_NS, None, 0x6969))
+    for launch, enable_launch, data in blocks:
+        timing = dict(launch_ns=launch, enable_launch_ns=enable_launch)
+        cycles += [write(15, 0x5555, **timing), idle(**timing), write(12, data, **timing), read(0, **timing),
+                   write(3, ~data, **timing), read(12, **timing), read(3, **timing)]
+    return cycles
+
+
+def clock_sweep(count=40, seed=7):
+    # Random reads and writes over eight words in both predecoder groups, at
+    # the high and low phase given by DAV8T_HIGH_NS and DAV8T_LOW_NS. The
+    # reset and the first writes run at the nominal clock.
+    timing = dict(high_ns=float(os.environ.get("DAV8T_HIGH_NS", PERIOD_NS / 2)),
+                  low_ns=float(os.environ.get("DAV8T_LOW_NS", PERIOD_NS / 2)))
+    generator, words = random.Random(seed), [0, 3, 5, 6, 9, 10, 12, 15]
+    cycles = [write(word, generator.getrandbits(BITS)) for word in words[:4]]
+    for _ in range(count):
+        word = generator.choice(words)
+        written = {cycle.address for cycle in cycles if cycle.we}
+        if word in written and generator.random() < 0.5:
+            cycles.append(read(word, **timing))
+        else:
+            cycles.append(write(word, generator.getrandbits(BITS), **timing))
     return cycles
 
 
 SEQUENCES = {"macro_rw": macro_rw, "power": power, "access": access, "standby": standby, "keeper_hold": keeper_hold,
-             "edge_race": edge_race}
+             "edge_race": edge_race, "clock_sweep": clock_sweep}
 
 
 # TIMING
@@ -194,24 +218,35 @@ def clock_points(cycles):
     return points
 
 
-def input_points(cycles, values):
+def input_points(cycles, values, enable=False):
     """Each cycle's value is launched after the previous rising edge; the first holds from time zero."""
     times, points = edges(cycles), [(0.0, values[0])]
     for index in range(1, len(cycles)):
         if values[index] != values[index - 1]:
-            start = times[index - 1] + cycles[index].launch_ns
+            launch = cycles[index].enable_launch_ns if enable else None
+            start = times[index - 1] + (cycles[index].launch_ns if launch is None else launch)
             points += [(start, values[index - 1]), (start + EDGE_NS, values[index])]
     return points
 
 
+def storage_node(column, row, node="q"):
+    return f"xdut.xarray.xc{column}.xb{row}.{node}"
+
+
 def storage_nodes():
-    return [f"xdut.xarray.xc{column}.xb{row}.{node}" for column in range(BITS) for row in range(WORDS) for node in ("q", "qb")]
+    return [storage_node(column, row, node) for column in range(BITS) for row in range(WORDS) for node in ("q", "qb")]
+
+
+def written_nodes(cycles):
+    rows = sorted({cycle.address for cycle in cycles if cycle.en and cycle.we and not cycle.reset})
+    return [storage_node(column, row) for row in rows for column in range(BITS)]
 
 
 def include(cycles, name):
     lines = [f"* Generated by python3 -m dav8t.stimulus {name}; edit dav8t/stimulus.py, not this file.",
              f"* {len(cycles)} cycles, {stop_ns(cycles):.1f} ns", ""]
-    sources = {"clk": clock_points(cycles)} | {pin: input_points(cycles, values) for pin, values in levels(cycles).items()}
+    sources = {"clk": clock_points(cycles)} | {pin: input_points(cycles, values, pin in ("en", "we"))
+                                                    for pin, values in levels(cycles).items()}
     for pin, points in sources.items():
         lines.append(f"V{pin}_src {pin}_src 0 PWL({_pwl(points)})")
         lines.append(f"XB{pin} {pin} {pin}_src vtb 0 sg13g2_buf_4")
@@ -220,6 +255,9 @@ def include(cycles, name):
         lines.append(f".param window{number}_start={start:.4f}n window{number}_end={end:.4f}n")
     if name == "standby":
         lines += [f".save v({node})" for node in storage_nodes()]
+    if name == "edge_race":
+        lines += [f".save v(xdut.{line}{bit})" for line in ("wbl", "wblb") for bit in range(BITS)]
+        lines += [f".save v({node})" for node in written_nodes(cycles)]
     return "\n".join(lines) + "\n"
 
 

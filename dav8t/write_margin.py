@@ -4,6 +4,7 @@ import numpy as np
 def write_margin(wbl, q, qb, vdd):
     """WBL voltage in volts at which q first falls below qb, in a sweep from VDD down.
 
+    The other side is measured with WBLB, qb and q in place of WBL, q and qb.
     The sweep may run below ground, so the result can be negative.
     """
     if not vdd > 0:

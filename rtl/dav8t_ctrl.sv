@@ -16,11 +16,10 @@ module dav8t_ctrl (
 
   logic        returns_high;
   logic [3:0]  address_latch;
-  logic [15:0] data_latch;
   logic        enable_latch;
   logic        write_latch;
-  logic        data_load;
-  logic        data_clock;
+  logic        read_gate;
+  logic        data_hold;
 
   // INPUT LATCHES
   // Every input latch is transparent while CLK is low and closes on the clock
@@ -66,36 +65,47 @@ module dav8t_ctrl (
     end
 `endif
 
-  // D needs no multiplexer, because wdata moves only at a write's rising edge.
-  // Its latch keeps D still while the clock gate delays the flip-flops.
-  always_latch
-    if (!CLK)
-      data_latch <= D;
-
   assign addr = address_latch;
 
   // WORDLINE ENABLES
-  assign ren = CLK & enable_latch & ~write_latch;
-  assign wen = CLK & enable_latch & write_latch;
-
-  // WRITE DATA
-  // The gate is also open during reset, so the registers load D at every
-  // rising edge and leave reset defined without a reset pin of their own.
-  assign data_load = (EN & WE) | ~RST_N;
+  // ren loads the decoder, the precharge, sixteen sense latches and the wire
+  // across the macro, so it leaves through a buf_8. wen loads the decoder
+  // alone, where a buffer would only add its delay to both edges.
+  assign read_gate = CLK & enable_latch & ~write_latch;
+  assign wen       = CLK & enable_latch & write_latch;
 
 `ifdef SYNTHESIS
-  sg13g2_lgcp_1 data_gate (.CLK(CLK), .GATE(data_load), .GCLK(data_clock));
+  sg13g2_buf_8 read_driver (.A(read_gate), .X(ren));
 `else
-  logic data_enable;
-
-  always_latch
-    if (!CLK)
-      data_enable <= data_load;
-
-  assign data_clock = CLK & data_enable;
+  assign ren = read_gate;
 `endif
 
-  always_ff @(posedge data_clock)
-    wdata <= data_latch;
+  // WRITE DATA
+  // wdata drives the write bitlines at all times. Its latches follow D only
+  // while CLK is low, EN and WE at the pins ask for a write, and both far-end
+  // returns have fallen, so the bitlines settle before the write wordline
+  // opens and stay still through reads. EN and WE therefore need a longer
+  // setup than D. Reset clears wdata.
+  assign data_hold = returns_high | ~(EN & WE);
+
+`ifdef SYNTHESIS
+  logic        data_select;
+  logic [15:0] data_next;
+
+  sg13g2_buf_8 data_select_driver (.A(data_hold), .X(data_select));
+
+  for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : data_bits
+    sg13g2_mux2_1 hold_cell (.A0(D[bit_index]), .A1(wdata[bit_index]), .S(data_select),
+                             .X(data_next[bit_index]));
+    sg13g2_dllrq_1 latch_cell (.D(data_next[bit_index]), .GATE_N(CLK), .RESET_B(RST_N),
+                               .Q(wdata[bit_index]));
+  end
+`else
+  always_latch
+    if (!RST_N)
+      wdata <= '0;
+    else if (!CLK && !data_hold)
+      wdata <= D;
+`endif
 
 endmodule

@@ -10,6 +10,7 @@ STEP = 0.004  # DC sweep step
 GAIN = 12.0  # slope of the inverter at its trip point
 TRIP = 0.58
 FLIP = 0.4221  # WBL at which the write sweep flips, between two sweep points
+FLIP_OTHER = 0.3873  # WBLB at which the other side flips
 FLIP_WIDTH = 0.002
 
 
@@ -49,10 +50,14 @@ def butterfly_sweeps():
     return forward, reverse
 
 
-def write_sweep():
-    wbl = np.linspace(VDD, -0.2, round((VDD + 0.2) / STEP) + 1)
-    q = VDD / (1 + np.exp(-(wbl - FLIP) / FLIP_WIDTH))
-    return {"v(v-sweep)": wbl, "v(wbl)": wbl, "v(xcell.q)": q, "v(xcell.qb)": VDD - q}
+def write_sweep(flip=FLIP, line="v(wbl)", falling="v(xcell.q)", other="v(xcell.qb)"):
+    swept = np.linspace(VDD, -0.2, round((VDD + 0.2) / STEP) + 1)
+    node = VDD / (1 + np.exp(-(swept - flip) / FLIP_WIDTH))
+    return {"v(v-sweep)": swept, line: swept, falling: node, other: VDD - node}
+
+
+def write_sweep_other(flip=FLIP_OTHER):
+    return write_sweep(flip, "v(wblb)", "v(xcell.qb)", "v(xcell.q)")
 
 
 # RAW FILES
@@ -102,9 +107,16 @@ def samples(tmp_path):
         write_raw_file(folder / f"{stem}_fwd.raw", forward, plotname="DC transfer characteristic")
         write_raw_file(folder / f"{stem}_rev.raw", reverse, plotname="DC transfer characteristic")
     write_raw_file(folder / "write.raw", write_sweep(), plotname="DC transfer characteristic")
+    write_raw_file(folder / "write_b.raw", write_sweep_other(), plotname="DC transfer characteristic")
     return folder
+
+
+@pytest.fixture
+def sweeps():
+    return SimpleNamespace(write=write_sweep, other=write_sweep_other)
 
 
 @pytest.fixture(scope="session")
 def sample_cell():
-    return SimpleNamespace(vdd=VDD, step=STEP, flip=FLIP, snm=largest_square(inverter, VDD), write=write_sweep())
+    return SimpleNamespace(vdd=VDD, step=STEP, flip=FLIP, flip_other=FLIP_OTHER, snm=largest_square(inverter, VDD),
+                           write=write_sweep())

@@ -28,11 +28,38 @@ def test_sample_figures(samples, sample_cell, capsys):
 
     assert status == 0, err
     lines = out.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["read_snm_mv", "hold_snm_mv", "write_margin_mv"]
+    assert [line.split(" = ")[0] for line in lines] == ["read_snm_mv", "hold_snm_mv", "write_margin_mv",
+                                                        "write_margin_wbl_mv", "write_margin_wblb_mv"]
     figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
     assert figures["read_snm_mv"] == pytest.approx(figures["hold_snm_mv"], abs=0.01)
     assert figures["read_snm_mv"] == pytest.approx(1e3 * sample_cell.snm, abs=1)
-    assert figures["write_margin_mv"] == pytest.approx(1e3 * sample_cell.flip, abs=1e3 * sample_cell.step)
+    assert figures["write_margin_wbl_mv"] == pytest.approx(1e3 * sample_cell.flip, abs=1e3 * sample_cell.step)
+    assert figures["write_margin_wblb_mv"] == pytest.approx(1e3 * sample_cell.flip_other, abs=1e3 * sample_cell.step)
+    assert figures["write_margin_mv"] == figures["write_margin_wblb_mv"]
+
+
+# WEAKER SIDE
+
+@pytest.mark.parametrize("flip_wbl, flip_wblb", [(0.30, 0.45), (0.45, 0.30)])
+def test_weaker_side_sets_the_margin(flip_wbl, flip_wblb, run_folder, capsys, write_raw, sweeps):
+    write_raw(run_folder / "write.raw", sweeps.write(flip_wbl), plotname="DC transfer characteristic")
+    write_raw(run_folder / "write_b.raw", sweeps.other(flip_wblb), plotname="DC transfer characteristic")
+
+    status, out, err = run(run_folder, capsys)
+
+    assert status == 0, err
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+    assert figures["write_margin_mv"] == pytest.approx(300, abs=5)
+
+
+def test_side_that_never_flips_fails(run_folder, capsys, write_raw, sweeps):
+    write_raw(run_folder / "write_b.raw", sweeps.other(-0.5), plotname="DC transfer characteristic")
+
+    status, out, err = run(run_folder, capsys)
+
+    assert status == 1
+    assert out == ""
+    assert "write_b.raw" in err and "never flips" in err
 
 
 def test_runs_as_a_module(samples):
@@ -41,7 +68,7 @@ def test_runs_as_a_module(samples):
         cwd=ROOT, capture_output=True, text=True, check=False)
 
     assert result.returncode == 0, result.stderr
-    assert len(result.stdout.splitlines()) == 3
+    assert len(result.stdout.splitlines()) == 5
 
 
 # NO FIGURES
@@ -55,14 +82,15 @@ def test_wrong_supply_fails(vdd, samples, capsys):
     assert f"not 0 to {vdd} V" in err
 
 
-def test_missing_file_fails(run_folder, capsys):
-    (run_folder / "hold_rev.raw").unlink()
+@pytest.mark.parametrize("name", ["hold_rev.raw", "write_b.raw"])
+def test_missing_file_fails(name, run_folder, capsys):
+    (run_folder / name).unlink()
 
     status, out, err = run(run_folder, capsys)
 
     assert status == 1
     assert out == ""
-    assert "hold_rev.raw" in err
+    assert name in err
 
 
 def test_truncated_write_sweep_prints_nothing(run_folder, capsys):

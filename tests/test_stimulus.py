@@ -95,7 +95,22 @@ def test_edge_race_words():
 
     assert len(reads) * stimulus.BITS == 144
     assert [(address, word) for _, _, address, word in reads] == \
-        [(0, 0xAAAA), (3, 0x3C3C), (12, 0x5A5A), (0, 0xAAAA), (3, 0x3C3C), (12, 0xA5A5), (0, 0xAAAA), (3, 0x3C3C), (12, 0x6969)]
+        [(0, 0xAAAA), (12, 0x5A5A), (3, 0xA5A5), (0, 0xAAAA), (12, 0xA5A5), (3, 0x5A5A),
+         (0, 0xAAAA), (12, 0x6969), (3, 0x9696)]
+
+
+def test_enables_move_at_their_own_setup_limit():
+    cycles = stimulus.sequence("edge_race")
+    sources = pwl_sources(stimulus.include(cycles, "edge_race"))
+    edges = stimulus.edges(cycles)
+    block = [index for index, cycle in enumerate(cycles) if cycle.enable_launch_ns is not None]
+
+    assert len(block) == 7
+    for index in block:
+        for pin, setup in (("en", stimulus.ENABLE_SETUP_NS), ("we", stimulus.ENABLE_SETUP_NS), ("a2", stimulus.SETUP_NS)):
+            moves = [time for time, _ in sources[pin] if edges[index] - setup - 0.01 < time < edges[index] - setup + 0.1]
+            changed = stimulus.levels(cycles)[pin][index] != stimulus.levels(cycles)[pin][index - 1]
+            assert bool(moves) == changed, (pin, index)
 
 
 def test_access_reads_alternate_in_every_column():

@@ -98,13 +98,13 @@ def test_run_shorter_than_the_sequence_fails():
     kept = vectors["time"] < 200e-9
     vectors = {name: values[kept] for name, values in vectors.items()}
 
-    with pytest.raises(ValueError, match="before the sequence at 235.0 ns"):
+    with pytest.raises(ValueError, match=f"before the sequence at {stimulus.stop_ns(CYCLES):.1f} ns"):
         wordlines.stray(vectors, CYCLES)
 
 
 def test_cycle_without_a_time_point_fails():
     vectors = run()
-    kept = np.isin(np.round(vectors["time"] * 1e9, 6), [0.0, 10.0, 235.0])
+    kept = np.isin(np.round(vectors["time"] * 1e9, 6), [0.0, 10.0, stimulus.stop_ns(CYCLES)])
     vectors = {name: values[kept] for name, values in vectors.items()}
 
     with pytest.raises(ValueError, match="no time point in cycle 1$"):
