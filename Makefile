@@ -1,10 +1,11 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 # abc hangs under a long TMPDIR.
 export TMPDIR := /tmp
 
-.PHONY: all setup test check clean stimulus netlists
+.PHONY: all setup test check clean stimulus netlists layout rules doc-layout
 
-all: setup netlists ctrl stimulus
+all: setup netlists ctrl stimulus layout
 
 # PYTHON PACKAGES
 setup:
@@ -14,7 +15,10 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # The sign-off's last line is its verdict. Only SIGNOFF PASS is signed off.
-check: all test
+# The array's own configuration runs first, since the macro simulates the
+# array that it extracts.
+check: all test rules
+	signoff run signoff/dav8t_array.toml
 	signoff run signoff/dav8t.toml
 
 clean:
@@ -24,6 +28,18 @@ clean:
 # Committed, and typed out again here so that a stale copy shows in git diff.
 netlists:
 	$(PYTHON) spice/gen_array.py
+
+# ARRAY LAYOUT
+layout: build/layout/dav8t_array.gds
+
+build/layout/dav8t_array.gds: layout/draw_array.py
+	$(KLAYOUT_PYTHON) layout/draw_array.py $@
+
+rules: build/layout/dav8t_array.gds
+	$(PYTHON) layout/rules.py $< --top dav8t_array
+
+doc-layout: build/layout/dav8t_array.gds
+	$(KLAYOUT_PYTHON) layout/draw_array.py $< --png doc
 
 # STIMULUS
 STIMULI = macro_rw power access standby keeper_hold edge_race
@@ -60,3 +76,18 @@ ctrl-reset-gates: $(CTRL_BUILD)/dav8t_ctrl.v
 		$(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v \
 		2> $(CTRL_BUILD)/reset_gates_iverilog.log || { cat $(CTRL_BUILD)/reset_gates_iverilog.log; exit 1; }
 	vvp -n $(CTRL_BUILD)/reset_gates_tb.vvp
+
+# CLOCK SWEEP
+# Random reads and writes at ss, 1.08 V, -40 C with the high phase at 5 ns
+# and the low phase swept. Each run keeps its own folder under build/sweep/.
+# About 8 CPU minutes a run; outside CI.
+LOW_PHASES ?= 1.5 2.0 2.5 3.0
+
+.PHONY: clock-sweep crossings
+
+clock-sweep: all
+	for low in $(LOW_PHASES); do \
+	  DAV8T_LOW_NS=$$low $(PYTHON) -m dav8t.stimulus clock_sweep build/stim/clock_sweep.inc || exit 1; \
+	  DAV8T_LOW_NS=$$low signoff sim signoff/dav8t.toml clock_sweep --corner ss \
+	    --out build/sweep/low_$$low -j 1 | tee build/sweep/low_$$low.log || exit 1; \
+	done

@@ -96,7 +96,11 @@ def main():
         cycles = stimulus.sequence(args.bench)
         vectors = read_raw(args.raw)
         lead, where = data_lead(vectors, cycles, args.vdd)
-        passing = passing_cells(vectors, cycles, args.vdd, stimulus.storage_node)
+        # A run with signoff sim --schematic keeps the array's hierarchy.
+        row = next(cycle.address for cycle in cycles if cycle.en and cycle.we)
+        extracted = f"v({stimulus.storage_node(0, row, extracted=False)})" not in vectors
+        passing = passing_cells(vectors, cycles, args.vdd,
+                                lambda column, row: stimulus.storage_node(column, row, extracted=extracted))
     except (RawFileError, ValueError) as error:
         sys.exit(f"writes: {error}")
     print(f"smallest data lead: {where}", file=sys.stderr)

@@ -84,16 +84,31 @@ tt moved from 0.918 ns to 0.939 ns (2%), which we accept for every bench. The
 maximum step is 250 ps in the long decks and 100 ps where a short pulse
 matters, and it changed the run time by less than 15%.
 
-Read enable slow at ss (open)
------------------------------
+Read enable slow at ss
+----------------------
 
-In the sign-off run of 2026-12-24, ``access`` at ss, -40 C, took 0.523 ns
-from ``ren`` to the read wordline against the plan's budget of 0.4 ns, though
-the decoder alone meets it (0.298 ns in the ``decoder`` bench at ss). The
-controller's ``ren`` comes from a minimum kit NOR2, which drives the decoder,
-the precharge row, all 16 sense latches and about 100 um of wire; its 10 to
-90% rise is 0.44 ns at tt and 0.65 ns at ss, -40 C, against the sharp
-edge of the ``decoder`` bench. That slope is the likely cause; no run with a
-sized driver has shown it yet. Read access (1.527 ns against 3 ns) is
-met. The fix, a sized driver for ``ren`` at the controller's output, belongs
-to the polish of the blocks and stands in ``signoff/pending``.
+In the sign-off run of 2026-12-24 at commit c3b6d01, ``access`` at ss,
+-40 C, took 0.523 ns from ``ren`` to the read wordline against the plan's
+budget of 0.4 ns, though the decoder alone met it (0.298 ns in the
+``decoder`` bench at ss). ``ren`` came from a minimum kit NOR2, which drives
+the decoder, the precharge row, all 16 sense latches and about 100 um of
+wire, with a 10 to 90% rise of 0.65 ns at ss, -40 C. ``ren`` now leaves the
+controller through a hand-placed sg13g2_buf_8. ``wen`` drives only the
+decoder, where a buffer would add its own delay to both edges, so it keeps
+its gate.
+
+Write wordline opened on the previous data
+------------------------------------------
+
+The data flip-flops loaded D at the rising edge behind a clock gate, so at
+ss, -40 C the write bitlines settled 1.098 ns after the edge while the write
+wordline opened at 0.606 ns, and every write first wrote the previous data
+into its row. The flip-flops and the clock gate are gone. Each bit of D now
+passes a multiplexer into a latch that is transparent while CLK is low, only
+when EN and WE at the pins ask for a write and both far-end returns have
+fallen. The write bitlines therefore settle in the low phase before the write.
+The price is a longer setup for EN and WE (1.2 ns), because they select the
+multiplexers, and the 16 data latches now see every clock edge. Power at tt
+rose from 228.5 to 246.3 uW (``power`` at tt, run of 2026-12-24 on the
+schematic with the array's estimated loads already removed).
+

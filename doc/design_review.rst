@@ -107,3 +107,112 @@ stands in ``signoff/pending``.
        each word in address order, so every measured write flips its 16 cells
        and toggles all 32 write bitlines.
      - ``power`` at tt, which also checks the data read back.
+
+Review of the first whole macro
+-------------------------------
+
+The first whole macro on the schematic was read again as at a design review,
+with extra probes and mismatch runs. Rows V1 to V6 are its findings, each
+shown by a run at commit c7eb49a. The repair of V1 changed the controller's
+write path, so the changed plan was reviewed before it was built, from the
+specification and the changed plan alone and with no simulation. Rows W1 to
+W5 are that review's findings, with its estimates from the kit's Liberty
+tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - In a write of word 15 the write wordline opens before the write data
+       reach the bitlines (CLK to WWL against CLK to WBL: 0.606 against
+       1.098 ns at ss -40 C), so the row is first written with the previous
+       write's data.
+     - Serious
+     - The data flip-flops and their clock gate are gone. Each bit of D passes
+       a multiplexer into a latch that is transparent while CLK is low, EN
+       and WE at the pins ask for a write and both far-end returns have
+       fallen. The write bitlines settle in the low phase before the write.
+     - ``edge_race`` at every corner: rows write_data_lead (at least 0.2 ns)
+       and write_passing_cells (no cell of a written row crosses other than
+       once for its own new value).
+   * - V2
+     - ``ren`` from a minimum NOR2 rises in 0.65 ns at ss -40 C, and ``ren``
+       to the read wordline takes 0.523 ns against 0.4 ns.
+     - Serious
+     - ``ren`` leaves the controller through a hand-placed sg13g2_buf_8.
+       ``wen`` loads only the decoder and keeps its gate (W3).
+     - ``access`` at ss, both temperatures (ren_to_rwl_ns, access_ns).
+   * - V3
+     - With a 2 ns low phase at ss -40 C the address latches kept the old
+       address and writes landed in the wrong word.
+     - Serious
+     - The ``ren`` driver shortens the close path. The shortest low phase
+       is measured once at ss -40 C and stated in the datasheet.
+     - ``make clock-sweep`` (``clock_sweep`` bench at ss), recorded in the
+       datasheet.
+   * - V4
+     - Trip to Q is 0.347 ns at ss -40 C against 0.3 ns, and mismatch adds
+       about 50 ps to access that no row sees.
+     - Serious
+     - Faster rising path through the sense latch, and a project row of read
+       access under mismatch on a read-path bench of real blocks.
+     - ``access`` at ss (trip_to_q_ns); ``read_path`` at ss, -40 and 85 C,
+       20 mismatch samples (row read_path_mismatch).
+   * - V5
+     - The write margin sweep lowers WBL only, so it never judges writing
+       the other storage node.
+     - Minor
+     - Each sample sweeps both sides and the smaller margin counts.
+     - ``bitcell`` at every corner (row write_margin), which also prints
+       each side.
+   * - V6
+     - Comments that runs contradict: keeper current, precharge turning off
+       before the wordline, stray wordline height.
+     - Minor
+     - Each comment now says what the runs show.
+     - The runs named in the block comments.
+   * - W1
+     - The data multiplexers' select comes from the EN and WE pins through
+       two gates and a buffer into 16 select inputs, so EN and WE at 0.6 ns
+       of setup reach the data latches after they close, and a read then a
+       write stores the previous write's data (estimate).
+     - Serious
+     - EN and WE get their own setup of 1.2 ns, and ``edge_race`` launches
+       them at that limit in a read then a write and in an idle then a
+       write.
+     - ``edge_race`` at every corner (rows edge_race_data and
+       write_data_lead).
+   * - W2
+     - A reset released while CLK is high left ``wdata`` unknown until the
+       first write.
+     - Minor
+     - The data latches take RST_N on their reset and clear ``wdata``.
+     - ``controller`` reset test (row controller_reset), on the RTL, and
+       ``make ctrl-reset-gates`` on the synthesised netlist.
+   * - W3
+     - A buf_8 on ``wen`` would add about 0.13 ns to both of its edges,
+       because the ``wen`` net is light.
+     - Minor
+     - Only ``ren`` is buffered.
+     - ``edge_race`` (write_data_lead) and ``make clock-sweep``.
+   * - W4
+     - The far-end returns fall before the last row's wordline has fully
+       closed, so a write bitline can move while it closes.
+     - Minor
+     - The data path after the returns is longer than the last stage's
+       close. ``edge_race`` watches every written row in every cycle, so a
+       cell of another row that moves is counted.
+     - ``edge_race`` at every corner (row write_passing_cells).
+   * - W5
+     - The stock OpenROAD flow may buffer the clock before the latch gates
+       and resize or remove the hand-placed buffers.
+     - Minor
+     - The hand-placed cells are to be kept by the flow and the clock tree's
+       delay counted in the latch hold. The flow is not built yet.
+     - Open: ``controller_flow`` stands in ``signoff/pending``.

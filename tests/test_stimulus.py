@@ -217,7 +217,9 @@ def test_standby_include_saves_the_storage_nodes():
     text = stimulus.include(stimulus.sequence("standby"), "standby")
 
     assert text.count(".save v(xdut.xarray.") == 2 * 16 * 16
-    assert ".save v(xdut.xarray.xc15.xb15.qb)" in text
+    assert ".save v(xdut.xarray.xc15_xb15_qb)" in text
+    schematic = stimulus.include(stimulus.sequence("standby"), "standby", extracted=False)
+    assert ".save v(xdut.xarray.xc15.xb15.qb)" in schematic
 
 
 def test_windows_option(monkeypatch, capsys):
