@@ -91,3 +91,26 @@ clock-sweep: all
 	  DAV8T_LOW_NS=$$low signoff sim signoff/dav8t.toml clock_sweep --corner ss \
 	    --out build/sweep/low_$$low -j 1 | tee build/sweep/low_$$low.log || exit 1; \
 	done
+
+# CROSSINGS
+# Each block's shortest bench once at the crossings of the specification's
+# ranges: slow and cold (ss 1.08 V -40 C), fast and hot at low supply (ff and
+# fs 1.08 V 85 C) and fast and cold at high supply (ff 1.32 V -40 C). The
+# design has no kit resistor or capacitor, so there is no crossing of passives
+# against transistors. Outside CI; each folder keeps its spec/table.md.
+CROSSING_BENCHES = bitcell ion_ioff decoder read_path edge_race
+CROSSING_SAMPLES ?= 10
+CROSSING_CORES ?= 6
+
+crossings: all
+	signoff sim signoff/dav8t.toml $(CROSSING_BENCHES) --corner ss --samples $(CROSSING_SAMPLES) \
+	  --out build/crossings/ss_1v08_m40 -j $(CROSSING_CORES)
+	signoff sim signoff/dav8t.toml $(CROSSING_BENCHES) --corner ff,fs --at vdd=1.08 --at temp=85 \
+	  --samples $(CROSSING_SAMPLES) --out build/crossings/fast_1v08_85 -j $(CROSSING_CORES)
+	signoff sim signoff/dav8t.toml $(CROSSING_BENCHES) --corner ff --at vdd=1.32 --at temp=-40 \
+	  --samples $(CROSSING_SAMPLES) --out build/crossings/ff_1v32_m40 -j $(CROSSING_CORES)
+	signoff sim signoff/dav8t_array.toml array_rbl --corner ss --out build/crossings/array_ss_1v08_m40 -j 1
+	signoff sim signoff/dav8t_array.toml array_rbl --corner ff --at vdd=1.08 --at temp=85 \
+	  --out build/crossings/array_ff_1v08_85 -j 1
+	signoff sim signoff/dav8t_array.toml array_rbl --corner ff --at vdd=1.32 --at temp=-40 \
+	  --out build/crossings/array_ff_1v32_m40 -j 1

@@ -10,15 +10,15 @@ vdd vdd 0 {vdd}
 vtb vtb 0 {vdd}
 
 * INPUT WAVEFORMS
-* Address 15 under a write, then address 0 under a read, then 5, 10, 3 and 12
+* Address 3 under a write, then address 0 under a read, then 5, 10, 3 and 12
 * with both enables low. Each address moves at least 1 ns after the return of
 * the enable before it has fallen at ss.
 va0 a0_src 0 pwl(0 0 1n 0 1.05n {vdd} 9n {vdd} 9.05n 0 16.5n 0 16.55n {vdd} 17.5n {vdd} 17.55n 0
 + 18.5n 0 18.55n {vdd} 19.5n {vdd} 19.55n 0)
 va1 a1_src 0 pwl(0 0 1n 0 1.05n {vdd} 9n {vdd} 9.05n 0 17.5n 0 17.55n {vdd} 19.5n {vdd} 19.55n 0)
-va2 a2_src 0 pwl(0 0 1n 0 1.05n {vdd} 9n {vdd} 9.05n 0 16.5n 0 16.55n {vdd} 17.5n {vdd} 17.55n 0
+va2 a2_src 0 pwl(0 0 16.5n 0 16.55n {vdd} 17.5n {vdd} 17.55n 0
 + 19.5n 0 19.55n {vdd})
-va3 a3_src 0 pwl(0 0 1n 0 1.05n {vdd} 9n {vdd} 9.05n 0 17.5n 0 17.55n {vdd} 18.5n {vdd} 18.55n 0
+va3 a3_src 0 pwl(0 0 17.5n 0 17.55n {vdd} 18.5n {vdd} 18.55n 0
 + 19.5n 0 19.55n {vdd})
 vwen wen_src 0 pwl(0 0 3n 0 3.05n {vdd} 7n {vdd} 7.05n 0)
 vren ren_src 0 pwl(0 0 11n 0 11.05n {vdd} 15n {vdd} 15.05n 0)
@@ -86,7 +86,7 @@ xarray wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl
 
 * INITIAL DATA
 * Every cell starts at q = 1. Left to the operating point, all 256 cells sit
-* at their metastable point. The write of row 15 then flips its cells, and
+* at their metastable point. The write of row 3 then flips its cells, and
 * the read of row 0 discharges every read bitline.
 .ic v(xarray.xc0.xb0.q)={vdd} v(xarray.xc0.xb1.q)={vdd} v(xarray.xc0.xb2.q)={vdd} v(xarray.xc0.xb3.q)={vdd} v(xarray.xc0.xb4.q)={vdd} v(xarray.xc0.xb5.q)={vdd} v(xarray.xc0.xb6.q)={vdd} v(xarray.xc0.xb7.q)={vdd}
 + v(xarray.xc0.xb8.q)={vdd} v(xarray.xc0.xb9.q)={vdd} v(xarray.xc0.xb10.q)={vdd} v(xarray.xc0.xb11.q)={vdd} v(xarray.xc0.xb12.q)={vdd} v(xarray.xc0.xb13.q)={vdd} v(xarray.xc0.xb14.q)={vdd} v(xarray.xc0.xb15.q)={vdd}
@@ -131,8 +131,8 @@ xarray wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl
 .save v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
 
 * WORDLINE DELAYS
-.meas tran wwl_delay_s trig v(wen) val={vdd/2} rise=1 targ v(wwl15) val={vdd/2} rise=1
-.meas tran wwl_fall_s  trig v(wen) val={vdd/2} fall=1 targ v(wwl15) val={vdd/2} fall=1
+.meas tran wwl_delay_s trig v(wen) val={vdd/2} rise=1 targ v(wwl3) val={vdd/2} rise=1
+.meas tran wwl_fall_s  trig v(wen) val={vdd/2} fall=1 targ v(wwl3) val={vdd/2} fall=1
 .meas tran rwl_delay_s trig v(ren) val={vdd/2} rise=1 targ v(rwl0) val={vdd/2} rise=1
 .meas tran rwl_fall_s  trig v(ren) val={vdd/2} fall=1 targ v(rwl0) val={vdd/2} fall=1
 .meas tran rwl_delay_ns param='rwl_delay_s*1e9'
@@ -142,12 +142,13 @@ xarray wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl
 
 * FAR-END RETURNS
 .meas tran ren_far_lag_s trig v(rwl0)  val={vdd/2} fall=1 targ v(ren_far) val={vdd/2} fall=1
-.meas tran wen_far_lag_s trig v(wwl15) val={vdd/2} fall=1 targ v(wen_far) val={vdd/2} fall=1
+.meas tran wen_far_lag_s trig v(wwl3) val={vdd/2} fall=1 targ v(wen_far) val={vdd/2} fall=1
 .meas tran ren_far_lag_ns param='ren_far_lag_s*1e9'
 .meas tran wen_far_lag_ns param='wen_far_lag_s*1e9'
 
 * STRAY WORDLINES
-* Every wordline except RWL0 and WWL15, over the whole run.
+* Every wordline except RWL0 and WWL3, over the whole run. WWL4 is the
+* drawn neighbour of WWL3 on Metal4.
 .meas tran peak_rwl1  max v(rwl1)
 .meas tran peak_rwl2  max v(rwl2)
 .meas tran peak_rwl3  max v(rwl3)
@@ -166,7 +167,7 @@ xarray wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl
 .meas tran peak_wwl0  max v(wwl0)
 .meas tran peak_wwl1  max v(wwl1)
 .meas tran peak_wwl2  max v(wwl2)
-.meas tran peak_wwl3  max v(wwl3)
+.meas tran peak_wwl15 max v(wwl15)
 .meas tran peak_wwl4  max v(wwl4)
 .meas tran peak_wwl5  max v(wwl5)
 .meas tran peak_wwl6  max v(wwl6)
@@ -180,7 +181,7 @@ xarray wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl
 .meas tran peak_wwl14 max v(wwl14)
 .meas tran peak_read_a  param='max(max(max(peak_rwl1, peak_rwl2), max(peak_rwl3, peak_rwl4)), max(max(peak_rwl5, peak_rwl6), max(peak_rwl7, peak_rwl8)))'
 .meas tran peak_read_b  param='max(max(max(peak_rwl9, peak_rwl10), max(peak_rwl11, peak_rwl12)), max(max(peak_rwl13, peak_rwl14), peak_rwl15))'
-.meas tran peak_write_a param='max(max(max(peak_wwl0, peak_wwl1), max(peak_wwl2, peak_wwl3)), max(max(peak_wwl4, peak_wwl5), max(peak_wwl6, peak_wwl7)))'
+.meas tran peak_write_a param='max(max(max(peak_wwl0, peak_wwl1), max(peak_wwl2, peak_wwl15)), max(max(peak_wwl4, peak_wwl5), max(peak_wwl6, peak_wwl7)))'
 .meas tran peak_write_b param='max(max(max(peak_wwl8, peak_wwl9), max(peak_wwl10, peak_wwl11)), max(max(peak_wwl12, peak_wwl13), peak_wwl14))'
 .meas tran stray_wordline_mv param='1000*max(max(peak_read_a, peak_read_b), max(peak_write_a, peak_write_b))'
 

@@ -112,3 +112,15 @@ multiplexers, and the 16 data latches now see every clock edge. Power at tt
 rose from 228.5 to 246.3 uW (``power`` at tt, run of 2026-12-24 on the
 schematic with the array's estimated loads already removed).
 
+Stray write wordline on the extracted array
+-------------------------------------------
+
+On the extracted array ``edge_race`` at ff saw 121.8 mV on WWL4 while WWL3
+opened, against the project's row of 100 mV. Mirrored rows put the write
+wordlines of rows 3 and 4 on Metal4 0.57 um apart, far closer than the
+estimate of the first floorplan, and the row driver held an unselected line
+with a 1 um NMOS. The hold-down NMOS of every row driver is now 2 um. The
+``decoder`` bench, which now writes word 3 through the extracted array,
+showed 114 mV on WWL4 at ff before and 64 mV after, with the opening of the
+wordline 7 ps slower and its closing 18 ps faster.
+
