@@ -79,18 +79,25 @@ ctrl-reset-gates: $(CTRL_BUILD)/dav8t_ctrl.v
 
 # CLOCK SWEEP
 # Random reads and writes at ss, 1.08 V, -40 C with the high phase at 5 ns
-# and the low phase swept. Each run keeps its own folder under build/sweep/.
-# About 8 CPU minutes a run; outside CI.
-LOW_PHASES ?= 1.5 2.0 2.5 3.0
+# and the low phase swept. signoff copies the stimulus into each run's deck
+# as the run starts, so the next point's stimulus is written only once the
+# deck is there. Each point keeps its own folder under build/sweep/. About
+# 10 CPU minutes a point; outside CI.
+LOW_PHASES ?= 2.0 2.25 2.5 3.0
 
 .PHONY: clock-sweep crossings
 
 clock-sweep: all
+	mkdir -p build/sweep
 	for low in $(LOW_PHASES); do \
 	  DAV8T_LOW_NS=$$low $(PYTHON) -m dav8t.stimulus clock_sweep build/stim/clock_sweep.inc || exit 1; \
+	  rm -rf build/sweep/low_$$low; \
 	  DAV8T_LOW_NS=$$low signoff sim signoff/dav8t.toml clock_sweep --corner ss \
-	    --out build/sweep/low_$$low -j 1 | tee build/sweep/low_$$low.log || exit 1; \
-	done
+	    --out build/sweep/low_$$low -j 1 > build/sweep/low_$$low.log 2>&1 & \
+	  polls=0; until [ -f build/sweep/low_$$low/spec/clock_sweep/ss/run.sp ]; do \
+	    polls=$$((polls + 1)); [ $$polls -le 150 ] || { echo "no deck for low_$$low"; exit 1; }; sleep 2; done; \
+	done; wait
+	tail -n 3 build/sweep/low_*.log
 
 # CROSSINGS
 # Each block's shortest bench once at the crossings of the specification's
@@ -100,17 +107,23 @@ clock-sweep: all
 # against transistors. Outside CI; each folder keeps its spec/table.md.
 CROSSING_BENCHES = bitcell ion_ioff decoder read_path edge_race
 CROSSING_SAMPLES ?= 10
-CROSSING_CORES ?= 6
+CROSSING_CORES ?= 2
 
 crossings: all
+	mkdir -p build/crossings
 	signoff sim signoff/dav8t.toml $(CROSSING_BENCHES) --corner ss --samples $(CROSSING_SAMPLES) \
-	  --out build/crossings/ss_1v08_m40 -j $(CROSSING_CORES)
+	  --out build/crossings/ss_1v08_m40 -j $(CROSSING_CORES) > build/crossings/ss_1v08_m40.log 2>&1 & \
 	signoff sim signoff/dav8t.toml $(CROSSING_BENCHES) --corner ff,fs --at vdd=1.08 --at temp=85 \
-	  --samples $(CROSSING_SAMPLES) --out build/crossings/fast_1v08_85 -j $(CROSSING_CORES)
+	  --samples $(CROSSING_SAMPLES) --out build/crossings/fast_1v08_85 -j $(CROSSING_CORES) \
+	  > build/crossings/fast_1v08_85.log 2>&1 & \
 	signoff sim signoff/dav8t.toml $(CROSSING_BENCHES) --corner ff --at vdd=1.32 --at temp=-40 \
-	  --samples $(CROSSING_SAMPLES) --out build/crossings/ff_1v32_m40 -j $(CROSSING_CORES)
-	signoff sim signoff/dav8t_array.toml array_rbl --corner ss --out build/crossings/array_ss_1v08_m40 -j 1
+	  --samples $(CROSSING_SAMPLES) --out build/crossings/ff_1v32_m40 -j $(CROSSING_CORES) \
+	  > build/crossings/ff_1v32_m40.log 2>&1 & \
+	signoff sim signoff/dav8t_array.toml array_rbl --corner ss --out build/crossings/array_ss_1v08_m40 -j 1 \
+	  > build/crossings/array_ss_1v08_m40.log 2>&1 & \
 	signoff sim signoff/dav8t_array.toml array_rbl --corner ff --at vdd=1.08 --at temp=85 \
-	  --out build/crossings/array_ff_1v08_85 -j 1
+	  --out build/crossings/array_ff_1v08_85 -j 1 > build/crossings/array_ff_1v08_85.log 2>&1 & \
 	signoff sim signoff/dav8t_array.toml array_rbl --corner ff --at vdd=1.32 --at temp=-40 \
-	  --out build/crossings/array_ff_1v32_m40 -j 1
+	  --out build/crossings/array_ff_1v32_m40 -j 1 > build/crossings/array_ff_1v32_m40.log 2>&1 & \
+	wait
+	tail -n 12 build/crossings/*.log

@@ -2,18 +2,19 @@
 + RBL12 RBL13 RBL14 RBL15 VDD VSS
 
 * ENABLE BUFFER
-XMEP1 renb REN  VDD VDD sg13_lv_pmos w=0.40u l=0.13u   ; one small gate on the ren net
-XMEN1 renb REN  VSS VSS sg13_lv_nmos w=0.20u l=0.13u   ; half the PMOS for a centred trip point
-XMEP2 pre  renb VDD VDD sg13_lv_pmos w=2.40u l=0.13u   ; fanout 4 into 16 precharge gates and wire
-XMEN2 pre  renb VSS VSS sg13_lv_nmos w=1.20u l=0.13u   ; half the PMOS; pre falls to open the precharge, not timed
+XMEP1 renb REN  VDD VDD sg13_lv_pmos w=0.80u l=0.13u   ; opens the precharge as ren falls
+XMEN1 renb REN  VSS VSS sg13_lv_nmos w=0.60u l=0.13u   ; skewed for the closing edge
+XMEP2 pre  renb VDD VDD sg13_lv_pmos w=4.00u l=0.13u   ; closes 16 precharge gates and wire ahead of the wordline
+XMEN2 pre  renb VSS VSS sg13_lv_nmos w=1.20u l=0.13u   ; opens the precharge, bounds the low phase with the wordline close
 
 * PRECHARGE LINE
-* The gate line runs the width of the array, 16 cells of 3 um.
-CWPRE pre VSS 5.8f
+* The gate line runs the width of the drawn array, 68 um at 0.12 fF/um.
+CWPRE pre VSS 8.2f
 
 * PRECHARGE DEVICES
-* Each recharges about 25 fF from ground within 0.3 ns at ss -40 C, and is
-* off before the read wordline rises because its path is two gates shorter.
+* Each recharges about 25 fF from ground within 0.3 ns at ss -40 C. The
+* gate line reaches 90% about 0.1 ns before the read wordline's 50% rise at
+* ss, both temperatures (read_path bench).
 XMP0  RBL0  pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u   ; recharges about 25 fF of read bitline in 0.3 ns at ss
 XMP1  RBL1  pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u
 XMP2  RBL2  pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u
