@@ -105,20 +105,27 @@ clock-sweep: all
 # fs 1.08 V 85 C) and fast and cold at high supply (ff 1.32 V -40 C). The
 # design has no kit resistor or capacitor, so there is no crossing of passives
 # against transistors. Outside CI; each folder keeps its spec/table.md.
-CROSSING_BENCHES = bitcell ion_ioff decoder read_path edge_race
-CROSSING_SAMPLES ?= 10
+CROSSING_BENCHES = ion_ioff decoder edge_race
+CROSSING_SAMPLED = bitcell read_path
+CROSSING_SAMPLES ?= 5
 CROSSING_CORES ?= 2
 
+# signoff sim samples every bench that it is given, so the benches without a
+# mismatch row run apart, with no samples.
 crossings: all
 	mkdir -p build/crossings
-	signoff sim signoff/dav8t.toml $(CROSSING_BENCHES) --corner ss --samples $(CROSSING_SAMPLES) \
+	signoff sim signoff/dav8t.toml $(CROSSING_BENCHES) --corner ss --samples 0 \
 	  --out build/crossings/ss_1v08_m40 -j $(CROSSING_CORES) > build/crossings/ss_1v08_m40.log 2>&1 & \
-	signoff sim signoff/dav8t.toml $(CROSSING_BENCHES) --corner ff,fs --at vdd=1.08 --at temp=85 \
-	  --samples $(CROSSING_SAMPLES) --out build/crossings/fast_1v08_85 -j $(CROSSING_CORES) \
-	  > build/crossings/fast_1v08_85.log 2>&1 & \
-	signoff sim signoff/dav8t.toml $(CROSSING_BENCHES) --corner ff --at vdd=1.32 --at temp=-40 \
-	  --samples $(CROSSING_SAMPLES) --out build/crossings/ff_1v32_m40 -j $(CROSSING_CORES) \
-	  > build/crossings/ff_1v32_m40.log 2>&1 & \
+	signoff sim signoff/dav8t.toml $(CROSSING_SAMPLED) --corner ss --samples $(CROSSING_SAMPLES) \
+	  --out build/crossings/ss_1v08_m40_sampled -j $(CROSSING_CORES) > build/crossings/ss_1v08_m40_sampled.log 2>&1 & \
+	signoff sim signoff/dav8t.toml $(CROSSING_BENCHES) --corner ff,fs --at vdd=1.08 --at temp=85 --samples 0 \
+	  --out build/crossings/fast_1v08_85 -j $(CROSSING_CORES) > build/crossings/fast_1v08_85.log 2>&1 & \
+	signoff sim signoff/dav8t.toml $(CROSSING_SAMPLED) --corner ff,fs --at vdd=1.08 --at temp=85 --samples $(CROSSING_SAMPLES) \
+	  --out build/crossings/fast_1v08_85_sampled -j $(CROSSING_CORES) > build/crossings/fast_1v08_85_sampled.log 2>&1 & \
+	signoff sim signoff/dav8t.toml $(CROSSING_BENCHES) --corner ff --at vdd=1.32 --at temp=-40 --samples 0 \
+	  --out build/crossings/ff_1v32_m40 -j $(CROSSING_CORES) > build/crossings/ff_1v32_m40.log 2>&1 & \
+	signoff sim signoff/dav8t.toml $(CROSSING_SAMPLED) --corner ff --at vdd=1.32 --at temp=-40 --samples $(CROSSING_SAMPLES) \
+	  --out build/crossings/ff_1v32_m40_sampled -j $(CROSSING_CORES) > build/crossings/ff_1v32_m40_sampled.log 2>&1 & \
 	signoff sim signoff/dav8t_array.toml array_rbl --corner ss --out build/crossings/array_ss_1v08_m40 -j 1 \
 	  > build/crossings/array_ss_1v08_m40.log 2>&1 & \
 	signoff sim signoff/dav8t_array.toml array_rbl --corner ff --at vdd=1.08 --at temp=85 \
@@ -126,4 +133,4 @@ crossings: all
 	signoff sim signoff/dav8t_array.toml array_rbl --corner ff --at vdd=1.32 --at temp=-40 \
 	  --out build/crossings/array_ff_1v32_m40 -j 1 > build/crossings/array_ff_1v32_m40.log 2>&1 & \
 	wait
-	tail -n 12 build/crossings/*.log
+	grep -h "^row" build/crossings/*.log

@@ -12,9 +12,11 @@ bitline low, so a read never loads the storage nodes and the read SNM equals
 the hold SNM. Each read bitline carries 16 cells and is sensed by a skewed
 inverter with a conditional keeper and a transparent output latch.
 
-Every figure below is from the schematic, with estimated wire loads, in the
-run that is named beside it. The array is not drawn yet, so no figure is from
-an extracted layout.
+The bitcell array is drawn and extracted (capacitance only), and every bench
+that holds the array simulates the extracted array with each column's
+neighbours. The periphery and the controller are simulated from their
+schematics and synthesised netlist, with estimated wire loads between the
+blocks. Each figure names the run that made it.
 
 Ports
 -----
@@ -59,9 +61,9 @@ A cycle starts at the rising edge of CLK. During the low phase the input
 latches are transparent, every read bitline is precharged and every wordline
 is low. At the rising edge the latches close. A read raises ``ren``, which
 turns the precharge off, opens the read wordline of the addressed row and opens
-the output latches. A write raises ``wen``, which opens the write wordline,
-and the write data flip-flops load D. At the falling edge the wordline closes,
-the output latch holds Q and the precharge turns on again.
+the output latches. A write raises ``wen``, which opens the write wordline
+onto write bitlines that already carry the new data. At the falling edge the
+wordline closes, the output latch holds Q and the precharge turns on again.
 
 The latches for A, EN and WE take a new value only after ``ren`` and ``wen``
 have fallen at the far end of the decoder, so that no other row's wordline can
@@ -72,8 +74,11 @@ being written is left undefined.
 Q falls to 0 when the output latch opens at a read's rising edge and rises
 again when a 1 is read. Q is therefore valid only from the access time on.
 
-The write data flip-flops are clocked through a clock gate that is open only
-for writes, and while RST_N is low, so that ``wdata`` is defined after reset.
+The write data latches follow D while CLK is low, but only when EN and WE at
+the pins ask for a write and both far-end returns have fallen. The write
+bitlines therefore move in the low phase ahead of a write, after the previous
+cycle's wordline has closed, and stay still through reads, where they shield
+the read bitlines. Reset clears the write data to 0.
 
 Timing
 ------
@@ -88,12 +93,27 @@ rising edge of CLK.
    * - Parameter
      - Value
      - Run
-   * - Setup of A, EN, WE and D
+   * - Setup of A and D
      - 0.6 ns
      - ``edge_race``, inputs launched 0.6 ns before the edge
+   * - Setup of EN and WE
+     - 1.2 ns
+     - ``edge_race``, EN and WE launched 1.2 ns before the edge
    * - Hold of A, EN, WE and D
      - 0.1 ns
      - ``edge_race``, inputs launched 0.1 ns after the edge
+   * - Low phase of CLK, ss, 1.08 V, -40 C
+     - at least 2.5 ns
+     - ``make clock-sweep``, high phase 5 ns
+
+EN and WE need the longer setup because they select the write data latches
+before the edge as well as the enables. The low phase must cover the closing
+wordline, its far-end return, the address latches and predecoder and, ahead
+of a write, the write data path. In the clock sweep of 2026-12-24 at ss,
+1.08 V, -40 C (40 random reads and writes with the high phase at 5 ns, the
+extracted array), low phases of 2.0 and 2.25 ns read back 174 and 253 of 304
+bits, and 2.5 and 3.0 ns read back all 304. The fastest clock and the minimum
+phases at tt are not measured yet.
 
 The hold time is set below the clock to output of a kit flip-flop at the fast
 corner, so a processor's flip-flops can drive the pins directly: the kit's

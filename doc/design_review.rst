@@ -42,10 +42,12 @@ stands in ``signoff/pending``.
      - Serious
      - Columns are mirrored so that each read bitline lies between its own two
        write bitlines, which are still during a read, and no read bitline
-       meets another. The whole array is to be extracted with its neighbours.
-     - ``access`` prints the lowest read bitline of a column reading 0 against
-       the sense's DC trip point (row read0_margin at sf). The extracted
-       array is not drawn yet.
+       meets another. The whole array is drawn and extracted with its
+       neighbours, and its extraction holds no capacitor between two read
+       bitlines.
+     - ``access`` on the extracted array prints the lowest read bitline of a
+       column reading 0 against the sense's DC trip point (row read0_margin
+       at sf).
    * - R4
      - The standby figure was taken from ngspice's operating point, which can
        leave cells near the metastable point.
@@ -72,15 +74,15 @@ stands in ``signoff/pending``.
      - Minor
      - 450 ps for CLK to ``ren`` and 400 ps for ``ren`` to the read wordline.
      - ``access`` prints clk_to_ren_ns, ren_to_rwl_ns, rwl_to_trip_ns and
-       trip_to_q_ns for the slowest bit. At ss, -40 C, CLK to ``ren`` is
-       0.425 ns and ``ren`` to the read wordline 0.523 ns, over its budget,
-       most likely because of the slow ``ren`` edge; this stands in
-       ``signoff/pending`` (key ren_driver).
+       trip_to_q_ns for the slowest bit. The first macro took 0.523 ns from
+       ``ren`` to the read wordline at ss, -40 C, over its budget, which V2
+       repaired.
    * - R8
      - The power split under-counted clock and controller.
      - Minor
-     - Re-split budget of 2.5 pJ a cycle. The data flip-flops' clock is gated
-       by the write enable.
+     - Re-split budget of 2.5 pJ a cycle. The write data are now held in
+       latches that see every clock edge (V1), in place of flip-flops behind
+       a clock gate.
      - ``power`` at tt.
    * - R9
      - Q is not valid between a read's rising edge and its access time,
@@ -163,7 +165,7 @@ tables.
      - Faster rising path through the sense latch, and a project row of read
        access under mismatch on a read-path bench of real blocks.
      - ``access`` at ss (trip_to_q_ns); ``read_path`` at ss, -40 and 85 C,
-       20 mismatch samples (row read_path_mismatch).
+       10 mismatch samples (row read_access_mismatch).
    * - V5
      - The write margin sweep lowers WBL only, so it never judges writing
        the other storage node.
