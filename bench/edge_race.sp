@@ -57,7 +57,10 @@ cq15 q15 0 10f
 
 
 * The wordlines are written at every time point, without linearize, so that
-* a pulse of 10 ps is not lost.
+* a pulse of 10 ps is not lost. At ss with the extracted array the run
+* stopped at 8.1 ns on a timestep too small with the default gmin and
+* abstol; these pass.
+.option gmin=1e-15 abstol=1e-13
 .tran 10p {tstop} 0 100p
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
 + v(q15)

@@ -124,3 +124,14 @@ with a 1 um NMOS. The hold-down NMOS of every row driver is now 2 um. The
 showed 114 mV on WWL4 at ff before and 64 mV after, with the opening of the
 wordline 7 ps slower and its closing 18 ps faster.
 
+Edge-race bench stopped at ss
+-----------------------------
+
+With the extracted array, ``edge_race`` at ss, 1.08 V, -40 C stopped 8.1 ns
+into the run with "timestep too small" in ngspice, in the first reset cycle,
+where no input moves. The run stopped at the same point when repeated.
+With ``gmin=1e-15`` and ``abstol=1e-13`` in the deck it runs through and
+reads 144 of 144 bits (``edge_race`` at ss, 2026-12-24). A smaller maximum
+step and a tighter ``reltol`` were tried at the same time and ran past the
+failing point as well, but were stopped to save time.
+
