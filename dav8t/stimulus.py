@@ -255,6 +255,13 @@ def include(cycles, name, extracted=True):
         lines.append(f"V{pin}_src {pin}_src 0 PWL({_pwl(points)})")
         lines.append(f"XB{pin} {pin} {pin}_src vtb 0 sg13g2_buf_4")
     lines.append(f".param tstop={stop_ns(cycles):.4f}n")
+
+    # The operating point leaves cells that are never written near their
+    # metastable point, and their flip during reset stopped the step control
+    # at ss. A nodeset did not hold them, so every cell starts from q = 0 by
+    # an initial condition.
+    lines += [f".ic v({storage_node(column, row, 'q', extracted)})=0 v({storage_node(column, row, 'qb', extracted)})={{vdd}}"
+              for column in range(BITS) for row in range(WORDS)]
     for number, (start, end) in enumerate(windows(cycles)):
         lines.append(f".param window{number}_start={start:.4f}n window{number}_end={end:.4f}n")
     if name == "standby":

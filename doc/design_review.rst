@@ -195,8 +195,9 @@ tables.
        first write.
      - Minor
      - The data latches take RST_N on their reset and clear ``wdata``.
-     - ``controller`` reset test (row controller_reset), on the RTL, and
-       ``make ctrl-reset-gates`` on the synthesised netlist.
+     - ``controller`` reset test (row controller_reset) on the RTL in every
+       sign-off run, and ``make ctrl-reset-gates`` on the synthesised
+       netlist, run outside CI on 2026-12-24 (no unknown output).
    * - W3
      - A buf_8 on ``wen`` would add about 0.13 ns to both of its edges,
        because the ``wen`` net is light.

@@ -3,7 +3,7 @@
 
 * ENABLE BUFFER
 XMEP1 renb REN  VDD VDD sg13_lv_pmos w=0.80u l=0.13u   ; opens the precharge as ren falls
-XMEN1 renb REN  VSS VSS sg13_lv_nmos w=0.60u l=0.13u   ; skewed for the closing edge
+XMEN1 renb REN  VSS VSS sg13_lv_nmos w=0.60u l=0.13u   ; closes the precharge as ren rises, the timed edge
 XMEP2 pre  renb VDD VDD sg13_lv_pmos w=4.00u l=0.13u   ; closes 16 precharge gates and wire ahead of the wordline
 XMEN2 pre  renb VSS VSS sg13_lv_nmos w=1.20u l=0.13u   ; opens the precharge, bounds the low phase with the wordline close
 
@@ -12,10 +12,11 @@ XMEN2 pre  renb VSS VSS sg13_lv_nmos w=1.20u l=0.13u   ; opens the precharge, bo
 CWPRE pre VSS 8.2f
 
 * PRECHARGE DEVICES
-* Each recharges about 25 fF from ground within 0.3 ns at ss -40 C. The
-* gate line reaches 90% about 0.1 ns before the read wordline's 50% rise at
-* ss, both temperatures (read_path bench).
-XMP0  RBL0  pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u   ; recharges about 25 fF of read bitline in 0.3 ns at ss
+* pre reaches 90% of VDD 0.12 ns before the read wordline's 50% point at
+* ss, -40 C, and 45 ps before it at ff. After a read of 1 every bitline is
+* back at 90% of VDD within 40 ps of the wordline's fall, so the close of the
+* wordline, not the precharge, bounds the low phase.
+XMP0  RBL0  pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u   ; restores a read bitline as its wordline closes
 XMP1  RBL1  pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u
 XMP2  RBL2  pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u
 XMP3  RBL3  pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u

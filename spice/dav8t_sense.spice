@@ -24,8 +24,8 @@ XMEN2 reni renb VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u   ; half the PMOS for a c
 * Open while ren is high. The s devices sit next to ln and the enable devices
 * next to the rails, because s arrives last and then moves ln alone. When the
 * latch closes on a 1 and the precharge pulls s down, MLP1 shares l1 with ln,
-* which the feedback pair absorbs.
-XMLP2 l1   renb VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u   ; raises ln as the latch opens, untimed
+* which moves ln by under 5 mV at ss and ff.
+XMLP2 l1   renb VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u   ; raises ln as the latch opens, well ahead of any read of 1
 XMLP1 ln   s    l1   VDD  sg13_lv_pmos w=0.60u l=0.13u   ; small, keeps the load on s light
 XMLN1 ln   s    l2   VSS  sg13_lv_nmos w=1.60u l=0.13u   ; ln falls on a read of 1, the critical edge
 XMLN2 l2   reni VSS  VSS  sg13_lv_nmos w=1.60u l=0.13u   ; as MLN1, in series with it

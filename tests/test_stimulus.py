@@ -240,3 +240,11 @@ def test_include_is_written(monkeypatch, tmp_path):
 def test_unknown_sequence_fails():
     with pytest.raises(SystemExit, match="no sequence 'acess'"):
         stimulus.sequence("acess")
+
+
+@pytest.mark.parametrize("name", stimulus.SEQUENCES)
+def test_every_cell_starts_from_an_initial_condition(name):
+    text = stimulus.include(stimulus.sequence(name), name)
+
+    assert text.count(".ic ") == stimulus.WORDS * stimulus.BITS
+    assert ".ic v(xdut.xarray.xc15_xb15_q)=0 v(xdut.xarray.xc15_xb15_qb)={vdd}" in text
