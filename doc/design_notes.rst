@@ -12,7 +12,9 @@ The first sense took 280 ps from its skewed inverter to Q at ss, -40 C,
 the latch had two stacked 0.3 um NMOS driving the latch node and a 1.8 um
 output gate. We widened the stack to 0.8 um and the output PMOS to 1.6 um, and
 shortened the keeper to 1 um so that its gate loads the skewed inverter less.
-The stage now takes 190 ps (a one-column read-path deck run by hand, not kept).
+The stage then took 190 ps in a one-column deck run by hand that was not
+kept. The ``access`` bench never reproduced that figure (0.347 ns at ss,
+-40 C, in the sign-off run at commit c3b6d01), and the next note repairs it.
 
 Enable latches cleared through their data input
 -----------------------------------------------
@@ -134,4 +136,34 @@ With ``gmin=1e-15`` and ``abstol=1e-13`` in the deck it runs through and
 reads 144 of 144 bits (``edge_race`` at ss, 2026-12-24). A smaller maximum
 step and a tighter ``reltol`` were tried at the same time and ran past the
 failing point as well, but were stopped to save time.
+
+Sense latch over its budget
+---------------------------
+
+At ss, -40 C the sense took 0.347 ns from the trip of its skewed inverter to
+Q against a budget of 0.3 ns, and mismatch added about 50 ps to access that
+no row saw. The clocked inverter had its enable devices next to ln, so the
+late signal s had to discharge the whole stack, and the long keeper gate
+loaded s. The s devices now sit next to ln and the enable devices next to
+the rails, the NMOS pair is 1.6 um, the output PMOS 2.4 um, and the keeper
+is a minimum device gated by s in series with an always-on 0.15/1.0 um
+device that sets its current. On the extracted array at ss, -40 C the
+``access`` bench gave trip to Q 0.235 ns against 0.339 ns before (access
+1.238 against 1.340 ns), and 20 mismatch samples of ``read_path`` gave a
+worst read access of 0.859 ns against 0.950 ns. In the worst of those
+samples the old precharge buffer closed the precharge 22 ps after the read
+wordline opened, so its buffer is now 0.8/0.6 um and 4.0/1.2 um and closes it
+at least 115 ps ahead. These runs were made on 2026-12-24 before the
+initial-condition change below.
+
+Cells left metastable by the operating point
+--------------------------------------------
+
+``access`` at ss, -40 C stopped at 7.8 ns with "timestep too small" once the
+array was extracted. Cells that are never written are left near their
+metastable point by the operating point (0.52 V on q in that run) and flip
+during the reset cycles, and one such flip stopped the step control. A
+``.nodeset`` on every storage node did not hold them. The stimulus file of
+every whole-macro bench now gives every cell an initial condition of q = 0,
+which the operating point holds (``access`` at ss, run of 2026-12-24).
 
