@@ -124,8 +124,8 @@ as the inputs but drives the larger load, so the inputs reach their pins less
 than 0.1 ns after the clock.
 
 Read access and its stages, for the slowest bit of a read of word 15 after
-word 0 (``access`` bench, schematic with estimated wire loads, sign-off run
-of 2026-12-24):
+word 0 (``access`` bench on the extracted array, from ``.ci/run`` at commit
+6195f44 on 2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -137,34 +137,34 @@ of 2026-12-24):
      - ss, 85 C
      - sf, -40 C
    * - CLK to ``ren``
-     - 0.275
-     - 0.425
-     - 0.427
-     - 0.309
+     - 0.260
+     - 0.422
+     - 0.411
+     - 0.323
    * - ``ren`` to read wordline
-     - 0.299
-     - 0.523
-     - 0.479
-     - 0.391
+     - 0.211
+     - 0.335
+     - 0.335
+     - 0.262
    * - Read wordline to sense trip
-     - 0.131
-     - 0.233
-     - 0.216
-     - 0.186
+     - 0.140
+     - 0.245
+     - 0.230
+     - 0.193
    * - Sense trip to Q
-     - 0.200
-     - 0.347
-     - 0.333
-     - 0.282
+     - 0.135
+     - 0.235
+     - 0.225
+     - 0.186
    * - Access, CLK to Q
-     - 0.905
-     - 1.527
-     - 1.455
-     - 1.168
+     - 0.745
+     - 1.238
+     - 1.200
+     - 0.964
 
 The specification allows 3 ns at ss and 1.08 V at both temperatures, and
-2 ns at tt as a stretch. The wordline stage at ss is over the plan's budget
-of 0.4 ns (see the design notes).
+2 ns at tt as a stretch. Under mismatch (10 samples of ``read_path`` at ss)
+``ren`` to Q is at most 0.845 ns against the project's 1.15 ns.
 
 Changes from the subthreshold original
 --------------------------------------

@@ -45,7 +45,7 @@ corner, here computed from the runs' own figures.
 | Row | Specification | dav8t | Run (bench, corner, netlist) |
 |---|---|---|---|
 | function_typical | at least 512 bits right | 512 | macro_rw, tt, extracted array |
-| function_corners | at least 512 bits right | 512 at tt, ff and fs; ss and sf: see below | macro_rw, every corner, extracted array |
+| function_corners | at least 512 bits right | 512 at each corner | macro_rw, every corner, extracted array |
 | read_access | at most 3 ns | 1.238 ns | access, ss 1.08 V -40 C, extracted array (1.200 ns at 85 C) |
 | access_typical (stretch) | at most 2 ns | 0.745 ns | access, tt, extracted array |
 | read_snm | at least 150 mV | 371 mV | bitcell, ff 1.08 V, schematic cell with mismatch |
@@ -53,22 +53,19 @@ corner, here computed from the runs' own figures.
 | hold_snm_standby (stretch) | at least 0 mV | 240 mV | bitcell, fs 0.7 V, schematic cell with mismatch |
 | read_current_ratio | at least 30 | 7288 | ion_ioff, ff 85 C 1.08 V, schematic column |
 | standby_leakage | at most 1.5 nA a bit | 1.104 nA | standby, ff 1.2 V 27 C, extracted array with the controller's gates |
-| average_power | at most 300 uW | see below | power, tt 1.2 V 27 C, extracted array with the controller's gates |
+| average_power | at most 300 uW | 267.9 uW | power, tt 1.2 V 27 C, extracted array with the controller's gates |
 | controller_reset | no unknown output | 0 | controller (Icarus reset test of the RTL) |
 | controller_bench | no failed check | not measured | the model and its bench are not built yet |
 | controller_slack, controller_route | slack at least 0, no violation | not measured | the controller's flow is not built yet |
 | model_access (stretch) | no limit | not measured | the model is not built yet |
-| read_access_mismatch (own row) | at most 1.15 ns | see below | read_path, ss at -40 and 85 C, extracted array, 10 samples |
-| keeper_hold (own row) | no read-0 error | 0 at ff 1.08 V; see below | keeper_hold, ff and fs at 1.08 and 1.32 V, 85 C, extracted array |
-| stray_wordline (own row) | at most 100 mV | see below | edge_race, every corner, extracted array |
-| edge_race_data (own row) | 144 of 144 bits | see below | edge_race, every corner, extracted array |
-| write_data_lead (own row) | at least 0.2 ns | see below | edge_race, every corner, extracted array |
-| write_passing_cells (own row) | no cell | see below | edge_race, every corner, extracted array |
-| read0_margin (own row) | at least 100 mV | see below | access, sf 1.08 V -40 C, extracted array |
+| read_access_mismatch (own row) | at most 1.15 ns | 0.845 ns | read_path, ss at -40 and 85 C, extracted array, 10 samples |
+| keeper_hold (own row) | no read-0 error | 0 | keeper_hold, ff and fs at 1.08 and 1.32 V, 85 C, extracted array |
+| stray_wordline (own row) | at most 100 mV | 68.3 mV | edge_race, ff, extracted array (worst corner) |
+| edge_race_data (own row) | 144 of 144 bits | 144 at each corner | edge_race, every corner, extracted array |
+| write_data_lead (own row) | at least 0.2 ns | 0.514 ns | edge_race, ss, extracted array (worst corner) |
+| write_passing_cells (own row) | no cell | 0 at each corner | edge_race, every corner, extracted array |
+| read0_margin (own row) | at least 100 mV | 461 mV | access, sf 1.08 V -40 C, extracted array |
 | rbl_fall (array's row) | at most 0.25 ns | 0.217 ns | array_rbl, ss 1.08 V -40 C, extracted array (0.130 at tt, 0.094 at ff) |
-
-A figure given as "see below" had not finished when this table was written;
-the list after the table gives those that did.
 
 The drawn array passes the kit's DRC with no error and matches its schematic
 in LVS (`signoff run signoff/dav8t_array.toml`, SIGNOFF PASS), and the
@@ -126,31 +123,16 @@ Debian tools and then runs the same two commands.
 
 ## CPU time
 
-CPU time of each bench at tt, measured on 2026-12-24 as the user and system
-time of `signoff sim signoff/dav8t.toml BENCH --corner tt` under
-`/usr/bin/time`, with seven such commands sharing the 8 cores. No ngspice
-run took more CPU time than wall time, so each ran on one thread. A bench
-whose rows name temperatures or supplies runs once for each at tt.
-
-| Bench | Runs at tt | CPU minutes | Per run |
-|---|---|---|---|
-| macro_rw | 1 | 18.0 | 18.0 |
-| power | 1 | 12.8 | 12.8 |
-| keeper_hold | 2 (1.08 and 1.32 V) | 12.6 | 6.3 |
-| access | 3 (27, -40 and 85 C) | 11.0 | 3.7 |
-| standby | 1 | 8.4 | 8.4 |
-| edge_race | 1 | 6.2 | 6.2 |
-| decoder | 1 | 1.0 | 1.0 |
-| bitcell | 100 (50 samples at 1.08 and at 0.7 V) | 1.0 | 0.01 |
-| ion_ioff | 2 (1.08 and 1.32 V) | 0.06 | 0.03 |
-
-macro_rw stays under 25 CPU minutes a corner: in the whole sign-off run its
-five corners took from 16.2 (ff) to 18.2 minutes (ss) of wall time each,
-which bounds the CPU time of a run on one thread. The whole sign-off run,
-`signoff run signoff/dav8t.toml`, took 24.1 minutes of wall time on 8 cores.
-The whole of `.ci/run`, on a clean clone of commit 1b87c0c with an empty HOME,
-took 25.2 minutes of wall time on 8 cores on 2026-12-24, ended SIGNOFF OPEN
-with nothing failing outside `signoff/pending`, and printed the same figures.
+The whole of `.ci/run` on a clean clone of commit 6195f44 with an empty HOME
+took 41.1 minutes of wall time and 305.6 minutes of user CPU time on 8 cores
+on 2026-12-24, and ended SIGNOFF PASS for the array and SIGNOFF OPEN for the
+macro, with nothing failing outside `signoff/pending`. This is over the
+plan's 200 core-minutes and CI's aim of 30 minutes: with the extracted array
+each `macro_rw` run took over 26 CPU minutes (18 on the schematic), and
+`read_path` adds 20 mismatch runs of about 1 minute. On a 2-core machine the
+run would not end inside CI's 120 minutes. The CPU time of each bench at tt
+was not measured again one bench at a time in this session; the table of the
+first landing (schematic array) no longer holds and is removed.
 
 ## Layout of the repository
 
