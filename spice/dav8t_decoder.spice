@@ -40,7 +40,7 @@ XMNE nor  ENB  VSS  VSS sg13_lv_nmos w=0.30u l=0.13u  ; minimum, closing is not 
 XMP1 drv  nor  VDD  VDD sg13_lv_pmos w=0.50u l=0.13u  ; closing edge only
 XMN1 drv  nor  VSS  VSS sg13_lv_nmos w=1.00u l=0.13u  ; skewed for the opening edge
 XMP2 WL   drv  VDD  VDD sg13_lv_pmos w=3.20u l=0.13u  ; about 25 fF of wordline at fanout 3
-XMN2 WL   drv  VSS  VSS sg13_lv_nmos w=2.00u l=0.13u  ; holds an unselected line against its drawn neighbour (64 mV at ff)
+XMN2 WL   drv  VSS  VSS sg13_lv_nmos w=2.00u l=0.13u  ; holds an unselected line against its drawn neighbour (68 mV at ff in edge_race)
 .ends dav8t_decoder_row
 
 * ENABLE RETURNS
