@@ -77,27 +77,60 @@ ctrl-reset-gates: $(CTRL_BUILD)/dav8t_ctrl.v
 		2> $(CTRL_BUILD)/reset_gates_iverilog.log || { cat $(CTRL_BUILD)/reset_gates_iverilog.log; exit 1; }
 	vvp -n $(CTRL_BUILD)/reset_gates_tb.vvp
 
+.PHONY: clock-sweep crossings plots
+
 # CLOCK SWEEP
-# Random reads and writes at ss, 1.08 V, -40 C with the high phase at 5 ns
-# and the low phase swept. signoff copies the stimulus into each run's deck
-# as the run starts, so the next point's stimulus is written only once the
-# deck is there. Each point keeps its own folder under build/sweep/. About
-# 10 CPU minutes a point; outside CI.
-LOW_PHASES ?= 2.0 2.25 2.5 3.0
+# Random reads and writes with one phase shortened and the other at 5 ns,
+# at ss (1.08 V, -40 C) and at tt, then both phases at their least passing
+# values. Each point is CORNER:HIGH:LOW in ns. signoff copies the stimulus
+# into each run's deck as the run starts, so the next point's stimulus is
+# written only once the deck is there. Each point keeps its own folder and
+# log under build/sweep/, and dav8t.sweep tabulates every log, failures and
+# runs without a figure too. About 10 CPU minutes a point at ss and 6 at tt;
+# outside CI.
+SWEEP_POINTS ?= ss:5:2.25 ss:5:2.5 ss:5:2.75 ss:0.75:5 ss:1:5 ss:1.25:5 \
+	tt:5:1.25 tt:5:1.5 tt:5:1.75 tt:0.5:5 tt:0.75:5 tt:1:5
+SWEEP_CORES ?= 2
 
-.PHONY: clock-sweep crossings
-
+clock-sweep: SHELL := /bin/bash
 clock-sweep: all
 	mkdir -p build/sweep
-	for low in $(LOW_PHASES); do \
-	  DAV8T_LOW_NS=$$low $(PYTHON) -m dav8t.stimulus clock_sweep build/stim/clock_sweep.inc || exit 1; \
-	  rm -rf build/sweep/low_$$low; \
-	  DAV8T_LOW_NS=$$low signoff sim signoff/dav8t.toml clock_sweep --corner ss \
-	    --out build/sweep/low_$$low -j 1 > build/sweep/low_$$low.log 2>&1 & \
-	  polls=0; until [ -f build/sweep/low_$$low/spec/clock_sweep/ss/run.sp ]; do \
-	    polls=$$((polls + 1)); [ $$polls -le 150 ] || { echo "no deck for low_$$low"; exit 1; }; sleep 2; done; \
+	for point in $(SWEEP_POINTS); do \
+	  IFS=: read -r corner high low <<< "$$point"; \
+	  name=$${corner}_high_$${high}_low_$${low}; \
+	  while [ "$$(jobs -rp | wc -l)" -ge $(SWEEP_CORES) ]; do wait -n; done; \
+	  DAV8T_HIGH_NS=$$high DAV8T_LOW_NS=$$low $(PYTHON) -m dav8t.stimulus clock_sweep build/stim/clock_sweep.inc || exit 1; \
+	  rm -rf build/sweep/$$name; \
+	  DAV8T_HIGH_NS=$$high DAV8T_LOW_NS=$$low signoff sim signoff/dav8t.toml clock_sweep --corner $$corner \
+	    --out build/sweep/$$name -j 1 > build/sweep/$$name.log 2>&1 & \
+	  polls=0; until [ -f build/sweep/$$name/spec/clock_sweep/$$corner/run.sp ]; do \
+	    polls=$$((polls + 1)); [ $$polls -le 150 ] || { echo "no deck for $$name"; exit 1; }; sleep 2; done; \
 	done; wait
-	tail -n 3 build/sweep/low_*.log
+	$(PYTHON) -m dav8t.sweep build/sweep | tee build/sweep/summary.rst
+
+# DATASHEET CURVES
+# Read access against supply at tt and against temperature at tt and ss,
+# standby leakage against temperature at ff, and the bitcell's read SNM and
+# write margin over 50 mismatch samples at every corner, each run kept under
+# build/plots/. About 110 CPU minutes, 30 minutes on 8 cores; outside CI.
+# PLOT_NOTE names the commit in the titles.
+PLOT_NOTE ?= commit $(shell git rev-parse --short HEAD 2>/dev/null)
+
+plots: all
+	rm -rf build/plots
+	mkdir -p build/plots
+	signoff sim signoff/dav8t.toml access --corner tt --at vdd=1.08,1.2,1.32 \
+	  --out build/plots/access/tt_vdd -j 2 > build/plots/access_tt_vdd.log 2>&1 & \
+	signoff sim signoff/dav8t.toml access --corner tt --at temp=-40,85 \
+	  --out build/plots/access/tt_temp -j 2 > build/plots/access_tt_temp.log 2>&1 & \
+	signoff sim signoff/dav8t.toml access --corner ss --at temp=-40,27,85 \
+	  --out build/plots/access/ss_temp -j 2 > build/plots/access_ss_temp.log 2>&1 & \
+	signoff sim signoff/dav8t.toml standby --corner ff --at vdd=1.2 --at temp=-40,27,85 \
+	  --out build/plots/standby/ff -j 1 > build/plots/standby_ff.log 2>&1 & \
+	signoff sim signoff/dav8t.toml bitcell --corner tt,ss,ff,sf,fs --at vdd=1.08 --samples 50 \
+	  --out build/plots/bitcell/all -j 1 > build/plots/bitcell.log 2>&1 & \
+	wait
+	$(PYTHON) -m dav8t.plots --runs build/plots --out doc --note "$(PLOT_NOTE)"
 
 # CROSSINGS
 # Each block's shortest bench once at the crossings of the specification's

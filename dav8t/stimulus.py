@@ -36,6 +36,7 @@ class Cycle:
     enable_launch_ns: float = None  # EN and WE, when they move apart from the other inputs
     measured: bool = False         # inside the window that a bench integrates
     reset: bool = False
+    strobe_in_high: bool = True    # Q is also checked before this read's falling edge
 
 
 def write(address, data, **options):
@@ -122,9 +123,12 @@ def edge_race():
 def clock_sweep(count=40, seed=7):
     # Random reads and writes over eight words in both predecoder groups, at
     # the high and low phase given by DAV8T_HIGH_NS and DAV8T_LOW_NS. The
-    # reset and the first writes run at the nominal clock.
+    # reset and the first writes run at the nominal clock. Q is checked only
+    # before the next rising edge, where a processor takes it, because a
+    # short high phase ends before the access time and the output latch still
+    # resolves after ren falls.
     timing = dict(high_ns=float(os.environ.get("DAV8T_HIGH_NS", PERIOD_NS / 2)),
-                  low_ns=float(os.environ.get("DAV8T_LOW_NS", PERIOD_NS / 2)))
+                  low_ns=float(os.environ.get("DAV8T_LOW_NS", PERIOD_NS / 2)), strobe_in_high=False)
     generator, words = random.Random(seed), [0, 3, 5, 6, 9, 10, 12, 15]
     cycles = [write(word, generator.getrandbits(BITS)) for word in words[:4]]
     for _ in range(count):
@@ -182,7 +186,9 @@ def expected_reads(cycles):
             continue
         if cycle.address not in memory:
             raise ValueError(f"cycle {index} reads word {cycle.address} before any write")
-        strobes = (times[index] + cycle.high_ns - HIGH_STROBE_NS, times[index + 1] - STROBE_BEFORE_NS)
+        strobes = (times[index + 1] - STROBE_BEFORE_NS,)
+        if cycle.strobe_in_high:
+            strobes = (times[index] + cycle.high_ns - HIGH_STROBE_NS,) + strobes
         reads.append((times[index], strobes, cycle.address, memory[cycle.address]))
     return reads
 

@@ -66,6 +66,26 @@ def test_expected_reads_follow_the_latest_write():
     assert reads == [(15.0, (19.9, 24.5), 3, 0x1234), (45.0, (51.9, 56.5), 3, 0xBEEF)]
 
 
+def test_read_checked_only_before_next_edge_when_asked():
+    cycles = [write(3, 0x1234), read(3, high_ns=1.0, low_ns=2.0, strobe_in_high=False), idle()]
+
+    reads = [(edge, tuple(round(time, 6) for time in strobes)) for edge, strobes, _, _ in stimulus.expected_reads(cycles)]
+
+    assert reads == [(15.0, (17.5,))]
+
+
+def test_clock_sweep_reads_take_the_phases_and_one_strobe(monkeypatch):
+    monkeypatch.setenv("DAV8T_HIGH_NS", "1.25")
+    monkeypatch.setenv("DAV8T_LOW_NS", "2.5")
+    cycles = stimulus.sequence("clock_sweep")
+    reads = stimulus.expected_reads(cycles)
+
+    swept = [cycle for cycle in cycles if cycle.high_ns == 1.25 and cycle.low_ns == 2.5]
+    assert len(swept) == 40
+    assert reads and all(len(strobes) == 1 for _, strobes, _, _ in reads)
+    assert all(round(strobes[0] - edge, 6) == 1.25 + 2.5 - 0.5 for edge, strobes, _, _ in reads[:-1])
+
+
 def test_read_before_write_fails():
     with pytest.raises(ValueError, match="cycle 1 reads word 7 before any write"):
         stimulus.expected_reads([write(6, 1), read(7)])

@@ -1,0 +1,50 @@
+dav8t standby_controller: controller alone with the clock stopped low, EN low, address at 0 then 15
+.include ../build/ctrl/dav8t_ctrl.spice
+.param vdd=1.2
+
+* SUPPLIES
+* Only the controller draws from vdd. The input buffers and the far-end
+* returns have their own supply.
+vdd vdd 0 {vdd}
+vtb vtb 0 {vdd}
+
+* INPUTS
+* Reset clears the enables and the data latches first. The clock stays low,
+* so the address latches follow A, which moves once between the windows.
+vrst rst_src 0 pwl(0 0 10n 0 10.1n {vdd})
+va   a_src   0 pwl(0 0 160n 0 160.1n {vdd})
+xbclk clk   zero  vtb 0 sg13g2_buf_4
+xbrst rst_n rst_src vtb 0 sg13g2_buf_4
+xben  en    zero  vtb 0 sg13g2_buf_4
+xbwe  we    zero  vtb 0 sg13g2_buf_4
+xba   a     a_src vtb 0 sg13g2_buf_4
+xbd   d     zero  vtb 0 sg13g2_buf_4
+vzero zero 0 0
+
+* FAR-END RETURNS
+* The decoder's returns, which follow ren and wen.
+xbrf ren_far ren vtb 0 sg13g2_buf_1
+xbwf wen_far wen vtb 0 sg13g2_buf_1
+
+* CONTROLLER
+xctrl clk rst_n en we a a a a d d d d d d d d d d d d d d d d
++ ren_far wen_far addr0 addr1 addr2 addr3 ren wen
++ wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11
++ wdata12 wdata13 wdata14 wdata15 vdd 0 dav8t_ctrl
+
+.tran 1n 350n 0 5n
+.save i(vdd)
+
+* LEAKAGE
+* Each window starts 90 ns after its last input edge. The larger of the two
+* states is the figure, per bit of the 256-bit array.
+.meas tran i_zero avg i(vdd) from=100n to=150n
+.meas tran i_fifteen avg i(vdd) from=250n to=350n
+.meas tran leakage_na param='max(-i_zero, -i_fifteen) * 1e9'
+.meas tran leakage_per_bit_na param='leakage_na / 256'
+
+* The batch run does the .tran itself. A run command here would repeat it.
+.control
+set num_threads=1
+.endc
+.end
