@@ -67,7 +67,9 @@ stands in ``signoff/pending``.
      - The standby split under-counted the controller.
      - Minor
      - Core 0.3, read port 0.2, periphery 0.25 and controller 0.5 nA a bit.
-     - ``standby``; a controller-only run at the same point is not built yet.
+     - ``standby``, and ``standby_controller`` (the controller alone at ff,
+       1.2 V, 27 C, held to its 0.5 nA a bit by the project's row
+       standby_controller).
    * - R7
      - The first two access stages cannot be met with kit gates in the first
        budget.
