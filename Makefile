@@ -53,7 +53,10 @@ build/stim/%.inc: dav8t/stimulus.py
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CTRL_BUILD = build/ctrl
 
-.PHONY: ctrl ctrl-reset ctrl-reset-gates
+KIT_VERILOG = $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+MODEL ?= model/dav8t.sv
+
+.PHONY: ctrl ctrl-reset ctrl-reset-gates ctrl-bench ctrl-bench-gates controller
 
 ctrl: $(CTRL_BUILD)/dav8t_ctrl.spice
 
@@ -73,9 +76,33 @@ ctrl-reset:
 # does not time, so they go to a log, which is printed if the build fails.
 ctrl-reset-gates: $(CTRL_BUILD)/dav8t_ctrl.v
 	iverilog -g2012 -o $(CTRL_BUILD)/reset_gates_tb.vvp tb/dav8t_ctrl_reset_tb.sv $< \
-		$(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v \
-		2> $(CTRL_BUILD)/reset_gates_iverilog.log || { cat $(CTRL_BUILD)/reset_gates_iverilog.log; exit 1; }
+		$(KIT_VERILOG) 2> $(CTRL_BUILD)/reset_gates_iverilog.log || { cat $(CTRL_BUILD)/reset_gates_iverilog.log; exit 1; }
 	vvp -n $(CTRL_BUILD)/reset_gates_tb.vvp
+
+# The bench around the macro model, on the RTL and on the gate netlist.
+ctrl-bench:
+	mkdir -p $(CTRL_BUILD)
+	iverilog -g2012 -o $(CTRL_BUILD)/bench_tb.vvp tb/dav8t_tb.sv $(MODEL) rtl/dav8t_ctrl.sv
+	vvp -n $(CTRL_BUILD)/bench_tb.vvp
+
+ctrl-bench-gates: $(CTRL_BUILD)/dav8t_ctrl.v
+	iverilog -g2012 -o $(CTRL_BUILD)/bench_gates_tb.vvp tb/dav8t_tb.sv $(MODEL) $< \
+		$(KIT_VERILOG) 2> $(CTRL_BUILD)/bench_gates_iverilog.log || { cat $(CTRL_BUILD)/bench_gates_iverilog.log; exit 1; }
+	vvp -n $(CTRL_BUILD)/bench_gates_tb.vvp
+
+# The controller bench of the sign-off. Each run writes its own log, and
+# only the sums are printed as figures, so that no count is judged twice.
+CTRL_RUNS = reset reset-gates bench bench-gates
+
+controller:
+	mkdir -p $(CTRL_BUILD)
+	for run in $(CTRL_RUNS); do \
+	  $(MAKE) -s ctrl-$$run > $(CTRL_BUILD)/$$run.log 2>&1 || { cat $(CTRL_BUILD)/$$run.log; exit 1; }; \
+	done
+	grep -e checked -e FAIL -e 'cut by reset' $(CTRL_BUILD)/bench.log $(CTRL_BUILD)/bench-gates.log
+	$(PYTHON) -m dav8t.logic_counts \
+	  --count failures $(CTRL_BUILD)/bench.log $(CTRL_BUILD)/bench-gates.log \
+	  --count unknown_outputs $(CTRL_RUNS:%=$(CTRL_BUILD)/%.log)
 
 # CLOCK SWEEP
 # Random reads and writes at ss, 1.08 V, -40 C with the high phase at 5 ns
