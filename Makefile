@@ -55,6 +55,7 @@ CTRL_BUILD = build/ctrl
 
 KIT_VERILOG = $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 MODEL ?= model/dav8t.sv
+MODEL_INCLUDE ?= build/model/tt
 
 .PHONY: ctrl ctrl-reset ctrl-reset-gates ctrl-bench ctrl-bench-gates controller
 
@@ -82,11 +83,11 @@ ctrl-reset-gates: $(CTRL_BUILD)/dav8t_ctrl.v
 # The bench around the macro model, on the RTL and on the gate netlist.
 ctrl-bench:
 	mkdir -p $(CTRL_BUILD)
-	iverilog -g2012 -o $(CTRL_BUILD)/bench_tb.vvp tb/dav8t_tb.sv $(MODEL) rtl/dav8t_ctrl.sv
+	iverilog -g2012 -I $(MODEL_INCLUDE) -o $(CTRL_BUILD)/bench_tb.vvp tb/dav8t_tb.sv $(MODEL) rtl/dav8t_ctrl.sv
 	vvp -n $(CTRL_BUILD)/bench_tb.vvp
 
 ctrl-bench-gates: $(CTRL_BUILD)/dav8t_ctrl.v
-	iverilog -g2012 -o $(CTRL_BUILD)/bench_gates_tb.vvp tb/dav8t_tb.sv $(MODEL) $< \
+	iverilog -g2012 -I $(MODEL_INCLUDE) -o $(CTRL_BUILD)/bench_gates_tb.vvp tb/dav8t_tb.sv $(MODEL) $< \
 		$(KIT_VERILOG) 2> $(CTRL_BUILD)/bench_gates_iverilog.log || { cat $(CTRL_BUILD)/bench_gates_iverilog.log; exit 1; }
 	vvp -n $(CTRL_BUILD)/bench_gates_tb.vvp
 

@@ -55,7 +55,7 @@ corner, here computed from the runs' own figures.
 | standby_leakage | at most 1.5 nA a bit | 1.104 nA | standby, ff 1.2 V 27 C, extracted array with the controller's gates |
 | average_power | at most 300 uW | 267.9 uW | power, tt 1.2 V 27 C, extracted array with the controller's gates |
 | controller_reset | no unknown output | 0 | controller (Icarus reset test of the RTL) |
-| controller_bench | no failed check | not measured | the model and its bench are not built yet |
+| controller_bench | no failed check | not measured | the bench is built, but the model is not on this branch yet |
 | controller_slack, controller_route | slack at least 0, no violation | not measured | the controller's flow is not built yet |
 | model_access (stretch) | no limit | not measured | the model is not built yet |
 | read_access_mismatch (own row) | at most 1.15 ns | 0.845 ns | read_path, ss at -40 and 85 C, extracted array, 10 samples |
@@ -141,7 +141,7 @@ first landing (schematic array) no longer holds and is removed.
 | spice/ | one subcircuit a block, and the macro top; the column and array are typed out by `spice/gen_array.py` |
 | bench/ | plain ngspice decks, one a bench |
 | rtl/ | the controller in SystemVerilog |
-| tb/ | the controller's reset test |
+| tb/ | the controller's reset test and its self-checking bench around the model |
 | dav8t/ | Python measurement code run after the decks, the stimulus writer and the gate netlist converter |
 | tests/ | pytest tests, with the project's own inputs in tests/cases/ and the planted faults in tests/cases/faults/ |
 | layout/ | the script that draws the array, and the project's rule script for LU.b and wide-metal spacing |
