@@ -134,3 +134,25 @@ crossings: all
 	  --out build/crossings/array_ff_1v32_m40 -j 1 > build/crossings/array_ff_1v32_m40.log 2>&1 & \
 	wait
 	grep -h "^row" build/crossings/*.log
+
+# MODEL
+# The model bench at tt leaves the parameter file that the records use. The
+# records run the model in Icarus, once with the controller's RTL and once
+# with its gate netlist and the kit's Verilog, on 100000 random cycles with
+# a fixed seed and on March C- with both checkerboards. About 2 CPU minutes
+# for the bench and half a minute for the records.
+MODEL_PARAMS = build/model_sim/spec/model/tt/dav8t_params.svh
+
+.PHONY: model model-records
+
+model: all
+	rm -rf build/model_sim
+	signoff sim signoff/dav8t.toml model --corner tt --out build/model_sim -j 1
+	test -f $(MODEL_PARAMS)
+
+$(MODEL_PARAMS):
+	$(MAKE) model
+
+model-records: $(MODEL_PARAMS)
+	$(PYTHON) -m dav8t.model records $(MODEL_PARAMS) build/model_records/rtl
+	$(PYTHON) -m dav8t.model records $(MODEL_PARAMS) build/model_records/gates --gates
