@@ -139,8 +139,9 @@ crossings: all
 # The model bench at tt leaves the parameter file that the records use. The
 # records run the model in Icarus, once with the controller's RTL and once
 # with its gate netlist and the kit's Verilog, on 100000 random cycles with
-# a fixed seed and on March C- with both checkerboards. About 2 CPU minutes
-# for the bench and half a minute for the records.
+# a fixed seed, on March C- with both checkerboards and on the power bench's
+# sequence. About 2 CPU minutes for the bench and half a minute for the
+# records.
 MODEL_PARAMS = build/model_sim/spec/model/tt/dav8t_params.svh
 
 .PHONY: model model-records

@@ -600,7 +600,8 @@ def records(params, folder, gates=False):
     folder.mkdir(parents=True, exist_ok=True)
     program = compile_model(params, folder / "icarus", gates)
     results = {}
-    for name, cycles in (("random", random_sequence()), ("march", march_sequence())):
+    sequences = (("random", random_sequence()), ("march", march_sequence()), ("power", stimulus.sequence("power")))
+    for name, cycles in sequences:
         vectors = folder / f"{name}.vec"
         vectors.write_text(vector_lines(cycles))
         output = run_model(program, vectors)
