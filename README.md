@@ -57,7 +57,7 @@ corner, here computed from the runs' own figures.
 | controller_reset | no unknown output | 0 | controller (Icarus reset test of the RTL) |
 | controller_bench | no failed check | not measured | the model and its bench are not built yet |
 | controller_slack, controller_route | slack at least 0, no violation | not measured | the controller's flow is not built yet |
-| model_access (stretch) | no limit | not measured | the model is not built yet |
+| model_access (stretch) | no limit | 0.728 ns (model) | model, tt, parameters from block runs with the extracted array; from `signoff sim` at commit 324946f, not yet from a whole CI run (1.209 ns at ss) |
 | read_access_mismatch (own row) | at most 1.15 ns | 0.845 ns | read_path, ss at -40 and 85 C, extracted array, 10 samples |
 | keeper_hold (own row) | no read-0 error | 0 | keeper_hold, ff and fs at 1.08 and 1.32 V, 85 C, extracted array |
 | stray_wordline (own row) | at most 100 mV | 68.3 mV | edge_race, ff, extracted array (worst corner) |
