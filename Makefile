@@ -55,7 +55,7 @@ CTRL_BUILD = build/ctrl
 
 KIT_VERILOG = $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 MODEL ?= model/dav8t.sv
-MODEL_INCLUDE ?= build/model/tt
+MODEL_INCLUDE ?= model/tt
 
 .PHONY: ctrl ctrl-reset ctrl-reset-gates ctrl-bench ctrl-bench-gates controller
 
@@ -197,23 +197,28 @@ crossings: all
 	grep -h "^row" build/crossings/*.log
 
 # MODEL
-# The model bench at tt leaves the parameter file that the records use. The
-# records run the model in Icarus, once with the controller's RTL and once
-# with its gate netlist and the kit's Verilog, on 100000 random cycles with
-# a fixed seed, on March C- with both checkerboards and on the power bench's
-# sequence. About 2 CPU minutes for the bench and half a minute for the
-# records.
-MODEL_PARAMS = build/model_sim/spec/model/tt/dav8t_params.svh
+# The model bench at tt writes the parameter file in its run folder.
+# make model-params copies it to model/tt/, where the controller bench and
+# the records find it, so that those runs need no ngspice. The copy is
+# committed and must be made again whenever a block or the controller
+# changes. The records run the model in Icarus, once with the controller's
+# RTL and once with its gate netlist and the kit's Verilog, on 100000 random
+# cycles with a fixed seed, on March C- with both checkerboards and on the
+# power bench's sequence. About 2 CPU minutes for the bench and half a
+# minute for the records.
+MODEL_RUN_PARAMS = build/model_sim/spec/model/tt/dav8t_params.svh
+MODEL_PARAMS = model/tt/dav8t_params.svh
 
-.PHONY: model model-records
+.PHONY: model model-params model-records
 
 model: all
 	rm -rf build/model_sim
 	signoff sim signoff/dav8t.toml model --corner tt --out build/model_sim -j 1
-	test -f $(MODEL_PARAMS)
+	test -f $(MODEL_RUN_PARAMS)
 
-$(MODEL_PARAMS):
-	$(MAKE) model
+model-params: model
+	{ echo "// Copied by make model-params from the model bench at tt; do not edit."; \
+	  cat $(MODEL_RUN_PARAMS); } > $(MODEL_PARAMS)
 
 model-records: $(MODEL_PARAMS)
 	$(PYTHON) -m dav8t.model records $(MODEL_PARAMS) build/model_records/rtl

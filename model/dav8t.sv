@@ -22,8 +22,8 @@ module dav8t (
   logic        ren;
   logic        wen;
   logic [15:0] wdata;
-  logic        REN_FAR = 1'b0;
-  logic        WEN_FAR = 1'b0;
+  logic        REN_FAR;
+  logic        WEN_FAR;
 
   // CONTROLLER
   dav8t_ctrl controller (
@@ -35,25 +35,28 @@ module dav8t (
   // ENABLE LINES
   // The controller's logic has no delay of its own, so the clock gate, the
   // buffer and the wire to the blocks are one delay for each edge.
-  logic ren_line = 1'b0;
-  logic wen_line = 1'b0;
+  // Every line has its own rise and fall delay, and a pulse shorter than the
+  // delay does not pass, as in the gates. A plain delayed assignment would
+  // let a short pulse's rise land after its fall and leave the line high.
+  logic ren_line;
+  logic wen_line;
 
-  always @(ren) ren_line <= #(ren === 1'b1 ? CLK_TO_REN_NS : REN_FALL_NS) ren;
-  always @(wen) wen_line <= #(wen === 1'b1 ? CLK_TO_WEN_NS : WEN_FALL_NS) wen;
+  dav8t_line #(CLK_TO_REN_NS, REN_FALL_NS) ren_delay (.in(ren), .out(ren_line));
+  dav8t_line #(CLK_TO_WEN_NS, WEN_FALL_NS) wen_delay (.in(wen), .out(wen_line));
 
   // DECODER
-  logic [15:0] rwl = '0;
-  logic [15:0] wwl = '0;
+  logic [15:0] rwl;
+  logic [15:0] wwl;
 
-  always @(ren_line) REN_FAR <= #(ren_line === 1'b1 ? REN_FAR_NS : REN_FAR_FALL_NS) ren_line;
-  always @(wen_line) WEN_FAR <= #(wen_line === 1'b1 ? WEN_FAR_NS : WEN_FAR_FALL_NS) wen_line;
+  dav8t_line #(REN_FAR_NS, REN_FAR_FALL_NS) ren_return (.in(ren_line), .out(REN_FAR));
+  dav8t_line #(WEN_FAR_NS, WEN_FAR_FALL_NS) wen_return (.in(wen_line), .out(WEN_FAR));
 
   for (genvar row = 0; row < 16; row++) begin : rows
     wire read_select  = ren_line === 1'b1 && addr == row;
     wire write_select = wen_line === 1'b1 && addr == row;
 
-    always @(read_select)  rwl[row] <= #(read_select  ? REN_TO_RWL_NS : RWL_CLOSE_NS) read_select;
-    always @(write_select) wwl[row] <= #(write_select ? WEN_TO_WWL_NS : WWL_CLOSE_NS) write_select;
+    dav8t_line #(REN_TO_RWL_NS, RWL_CLOSE_NS) read_driver  (.in(read_select),  .out(rwl[row]));
+    dav8t_line #(WEN_TO_WWL_NS, WWL_CLOSE_NS) write_driver (.in(write_select), .out(wwl[row]));
   end
 
   // ARRAY
@@ -127,5 +130,33 @@ module dav8t (
 
   always @(CLK or access_energy_pj)
     energy_pj = access_energy_pj + STANDBY_NA * VDD_V * $realtime * 1e-6;
+
+endmodule
+
+// Inertial delay of a wordline or enable line, low until its first rise.
+module dav8t_line #(
+  parameter real RISE_NS = 0.1,
+  parameter real FALL_NS = 0.1
+) (
+  input  logic in,
+  output logic out
+);
+
+  int changes = 0;
+
+  initial out = 1'b0;
+
+  task automatic settle(input int change, input logic value);
+    #(value ? RISE_NS : FALL_NS);
+    if (change == changes)
+      out = value;
+  endtask
+
+  always @(in) begin
+    changes = changes + 1;
+    fork
+      settle(changes, in === 1'b1);
+    join_none
+  end
 
 endmodule
