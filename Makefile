@@ -49,20 +49,40 @@ stimulus: $(STIMULI:%=build/stim/%.inc)
 build/stim/%.inc: dav8t/stimulus.py
 	$(PYTHON) -m dav8t.stimulus $* $@
 
+# FLOW
+# The controller through the kit's stock ORFS flow, which the script then
+# times at the slow and fast corners. About 80 s on 3 cores.
+FLOW_CORES ?= 3
+FLOW_ODB = build/flow/results/ihp-sg13g2/dav8t_ctrl/base/6_final.odb
+FLOW_SOURCES = rtl/dav8t_ctrl.sv flow/config.mk flow/dav8t_ctrl.sdc flow/preserve_cells.tcl \
+	flow/cts_pre.tcl flow/cts_post.tcl flow/time_ctrl.tcl flow/run_flow.sh
+
+.PHONY: flow
+
+flow: $(FLOW_ODB)
+
+$(FLOW_ODB): $(FLOW_SOURCES)
+	NUM_CORES=$(FLOW_CORES) flow/run_flow.sh || { rm -f $@; exit 1; }
+
 # CONTROLLER
+# The transistor runs take the routed netlist. The synthesised one serves the
+# gate-level reset test, and its synthesis checks the hand-placed cells.
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CTRL_BUILD = build/ctrl
 
 .PHONY: ctrl ctrl-reset ctrl-reset-gates
 
-ctrl: $(CTRL_BUILD)/dav8t_ctrl.spice
+ctrl: $(CTRL_BUILD)/dav8t_ctrl.spice $(CTRL_BUILD)/dav8t_ctrl.v
 
 $(CTRL_BUILD)/dav8t_ctrl.v: rtl/dav8t_ctrl.sv flow/synth_ctrl.tcl
 	mkdir -p $(CTRL_BUILD)
 	yosys -q -l $(CTRL_BUILD)/synth.log -p 'tcl flow/synth_ctrl.tcl $@'
 
-$(CTRL_BUILD)/dav8t_ctrl.spice: $(CTRL_BUILD)/dav8t_ctrl.v dav8t/gate_netlist.py
-	$(PYTHON) -m dav8t.gate_netlist $< $@
+$(CTRL_BUILD)/dav8t_ctrl.spice: $(FLOW_ODB) flow/write_ctrl_cdl.tcl
+	mkdir -p $(CTRL_BUILD)
+	CTRL_ODB=$(FLOW_ODB) CTRL_NETLIST=$@ openroad -no_init -no_splash -exit -threads 1 \
+		flow/write_ctrl_cdl.tcl > $(CTRL_BUILD)/write_cdl.log 2>&1 \
+		|| { cat $(CTRL_BUILD)/write_cdl.log; rm -f $@; exit 1; }
 
 ctrl-reset:
 	mkdir -p $(CTRL_BUILD)

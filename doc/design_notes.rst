@@ -167,3 +167,34 @@ during the reset cycles, and one such flip stopped the step control. A
 every whole-macro bench now gives every cell an initial condition of q = 0,
 which the operating point holds (``access`` at ss, run of 2026-12-24).
 
+
+Controller through the stock flow
+---------------------------------
+
+The first runs of the controller through the stock OpenROAD flow stopped in
+three places. The Liberty's fanout limit of 8 could not be met on the data
+select and on RST_N, which each drove 16 or more pins of hand-placed cells
+that the flow may not touch. Each half of the data latches now has its own
+select driver (sg13g2_buf_4) and reset driver (sg13g2_buf_2), kept apart in
+synthesis. The tree builder must reconnect every latch's GATE_N, which
+dont_touch forbids, so the latches leave dont_touch while the tree is built.
+Hold repair must put buffers between a pin and the multiplexer behind it,
+which dont_touch forbids too, so the hand-placed cells also leave it while
+hold repair runs, which only inserts buffers. The timing script then checks
+that all 49 hand-placed cells keep their masters.
+
+OpenSTA gives a latch that borrows a setup slack of exactly zero, so the
+stock hold repair would not add delay ahead of any latch. It now runs without
+that guard, and the timing script takes a latch's setup margin as the borrow
+left over at the closing edge. The keeper path through A1 of each hold
+multiplexer is a false path.
+
+The clock tree of sg13g2_buf_4 (three levels to the latches, two to the gates
+of ``ren`` and ``wen``) closes the latches 0.21 ns after the edge at the pin
+at the fast corner and 0.49 ns at the slow one, so hold repair put a delay
+cell (sg13g2_dlygate4sd3_1) behind every A, D, EN, WE and RST_N pin, 23 in
+all. In ``access`` at tt,
+CLK to ``ren`` rose from 0.260 to 0.370 ns and read access from 0.745 to
+0.855 ns. In ``edge_race`` the data lead fell to 0.284 ns at tt and 0.351 ns
+at ss, against 0.514 ns at ss before (runs of 2026-12-24 on branch flow, one
+corner each).

@@ -89,16 +89,23 @@ module dav8t_ctrl (
   assign data_hold = returns_high | ~(EN & WE);
 
 `ifdef SYNTHESIS
-  logic        data_select;
+  // Liberty allows a fanout of 8, so each half of the data latches has its
+  // own select and reset driver. The twin drivers are kept, or synthesis
+  // would merge them back into one.
+  logic [1:0]  data_select;
+  logic [1:0]  data_reset_n;
   logic [15:0] data_next;
 
-  sg13g2_buf_8 data_select_driver (.A(data_hold), .X(data_select));
+  (* keep *) sg13g2_buf_4 data_select_low_driver  (.A(data_hold), .X(data_select[0]));
+  (* keep *) sg13g2_buf_4 data_select_high_driver (.A(data_hold), .X(data_select[1]));
+  (* keep *) sg13g2_buf_2 data_reset_low_driver   (.A(RST_N), .X(data_reset_n[0]));
+  (* keep *) sg13g2_buf_2 data_reset_high_driver  (.A(RST_N), .X(data_reset_n[1]));
 
   for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : data_bits
-    sg13g2_mux2_1 hold_cell (.A0(D[bit_index]), .A1(wdata[bit_index]), .S(data_select),
-                             .X(data_next[bit_index]));
-    sg13g2_dllrq_1 latch_cell (.D(data_next[bit_index]), .GATE_N(CLK), .RESET_B(RST_N),
-                               .Q(wdata[bit_index]));
+    sg13g2_mux2_1 hold_cell (.A0(D[bit_index]), .A1(wdata[bit_index]),
+                             .S(data_select[bit_index / 8]), .X(data_next[bit_index]));
+    sg13g2_dllrq_1 latch_cell (.D(data_next[bit_index]), .GATE_N(CLK),
+                               .RESET_B(data_reset_n[bit_index / 8]), .Q(wdata[bit_index]));
   end
 `else
   always_latch

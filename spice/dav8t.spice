@@ -2,11 +2,14 @@
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
 
 * CONTROLLER
-* Synthesised onto kit cells; the netlist is built by make ctrl.
-XCTRL CLK RST_N EN WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ ren_far wen_far addr0 addr1 addr2 addr3 ren wen
-+ wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11
-+ wdata12 wdata13 wdata14 wdata15 VDD VSS dav8t_ctrl
+* Routed by the stock OpenROAD flow. make ctrl writes its netlist with
+* write_cdl, which sorts the ports by name, so D10 to D15 come before D1.
+XCTRL A0 A1 A2 A3 CLK
++ D0 D10 D11 D12 D13 D14 D15 D1 D2 D3 D4 D5 D6 D7 D8 D9
++ EN ren_far RST_N WE wen_far addr0 addr1 addr2 addr3 ren
++ wdata0 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15
++ wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9
++ wen VDD VSS dav8t_ctrl
 
 * ROW DECODER
 XDEC addr0 addr1 addr2 addr3 ren wen

@@ -56,7 +56,7 @@ corner, here computed from the runs' own figures.
 | average_power | at most 300 uW | 267.9 uW | power, tt 1.2 V 27 C, extracted array with the controller's gates |
 | controller_reset | no unknown output | 0 | controller (Icarus reset test of the RTL) |
 | controller_bench | no failed check | not measured | the model and its bench are not built yet |
-| controller_slack, controller_route | slack at least 0, no violation | not measured | the controller's flow is not built yet |
+| controller_slack, controller_route | slack at least 0, no violation | 0.050 ns, 0 | controller_flow, slow and fast Liberty with 5% derate, routed controller (`signoff sim` at tt on branch flow, not yet in a whole CI run) |
 | model_access (stretch) | no limit | not measured | the model is not built yet |
 | read_access_mismatch (own row) | at most 1.15 ns | 0.845 ns | read_path, ss at -40 and 85 C, extracted array, 10 samples |
 | keeper_hold (own row) | no read-0 error | 0 | keeper_hold, ff and fs at 1.08 and 1.32 V, 85 C, extracted array |
@@ -103,9 +103,11 @@ make check
 ```
 
 `make all` installs the Python packages of `requirements.txt` (numpy, scipy,
-pytest, matplotlib and klayout), types out the array netlists, synthesises the
-controller, writes the bench stimuli and draws the array into
-`build/layout/dav8t_array.gds`. `make check` runs the Python tests, the
+pytest, matplotlib and klayout), types out the array netlists, runs the
+controller through the stock OpenROAD flow and writes its routed netlist,
+writes the bench stimuli and draws the array into
+`build/layout/dav8t_array.gds`. On a fresh clone it took 77 s of wall time
+and 117 s of CPU time on 3 cores, nearly all of it in the flow. `make check` runs the Python tests, the
 project's own rule script on the drawn array, and the whole sign-off of the
 array's configuration and then of the macro. The Python tests alone run with
 `make test`. While designing, one bench at one corner runs with
@@ -117,7 +119,7 @@ crossings of the specification's ranges, in doc/crossings.rst) and
 `make clock-sweep` (the shortest low phase at ss, in the datasheet).
 
 The machine needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, Yosys,
-Icarus Verilog, KLayout's Python module (in `$PYTHON_EXE` or from
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Icarus Verilog, KLayout's Python module (in `$PYTHON_EXE` or from
 `requirements.txt`), `signoff`, and Python 3. `.ci/run` installs any missing
 Debian tools and then runs the same two commands.
 
@@ -142,9 +144,9 @@ first landing (schematic array) no longer holds and is removed.
 | bench/ | plain ngspice decks, one a bench |
 | rtl/ | the controller in SystemVerilog |
 | tb/ | the controller's reset test |
-| dav8t/ | Python measurement code run after the decks, the stimulus writer and the gate netlist converter |
+| dav8t/ | Python measurement code run after the decks, and the stimulus writer |
 | tests/ | pytest tests, with the project's own inputs in tests/cases/ and the planted faults in tests/cases/faults/ |
 | layout/ | the script that draws the array, and the project's rule script for LU.b and wide-metal spacing |
-| flow/ | the controller's synthesis script |
+| flow/ | the controller's configuration for the stock OpenROAD flow, its constraints, hooks and timing script, the script that writes its routed netlist, and its own synthesis for the gate-level reset test |
 | signoff/ | the macro's configuration, the array's analog configuration, the locked limits and the pending list |
 | doc/ | datasheet, design notes, design review, crossings and the layout pictures |
