@@ -191,10 +191,11 @@ multiplexer is a false path.
 
 The clock tree of sg13g2_buf_4 (three levels to the latches, two to the gates
 of ``ren`` and ``wen``) closes the latches 0.21 ns after the edge at the pin
-at the fast corner and 0.49 ns at the slow one, so hold repair put a delay
-cell (sg13g2_dlygate4sd3_1) behind every A, D, EN, WE and RST_N pin, 23 in
-all. In ``access`` at tt,
-CLK to ``ren`` rose from 0.260 to 0.370 ns and read access from 0.745 to
-0.855 ns. In ``edge_race`` the data lead fell to 0.284 ns at tt and 0.351 ns
-at ss, against 0.514 ns at ss before (runs of 2026-12-24 on branch flow, one
-corner each).
+at the fast corner and 0.49 ns at the slow one (the flow's own timing), so
+hold repair put a delay cell (sg13g2_dlygate4sd3_1) behind every A, D, EN, WE
+and RST_N pin, 23 in all. In ``access`` at tt, CLK to ``ren`` rose from 0.260
+to 0.370 ns and read access from 0.745 to 0.855 ns. In ``edge_race`` the
+smallest data lead fell to 0.284 ns (tt, with 0.295 at fs, 0.334 at ff and
+0.351 at ss) against 0.514 ns at ss before, and standby leakage at ff, 1.2 V,
+27 C rose from 1.104 to 1.377 nA a bit against the limit of 1.5 (runs of
+2026-12-24 on branch flow, one corner each).

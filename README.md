@@ -67,6 +67,17 @@ corner, here computed from the runs' own figures.
 | read0_margin (own row) | at least 100 mV | 461 mV | access, sf 1.08 V -40 C, extracted array |
 | rbl_fall (array's row) | at most 0.25 ns | 0.217 ns | array_rbl, ss 1.08 V -40 C, extracted array (0.130 at tt, 0.094 at ff) |
 
+Apart from controller_slack and controller_route, the rows above were run with
+the synthesised controller netlist. The transistor runs now take the
+controller's routed netlist from the stock OpenROAD flow, which adds a clock
+tree and a hold delay cell behind every A, D, EN, WE and RST_N pin (design
+notes, "Controller through the stock flow"). With it, `signoff sim` on branch
+flow gave 144 of 144 bits in `edge_race` at tt, ss, ff and fs, stray wordlines
+of 45.0, 35.3, 67.3 and 37.9 mV, data leads of 0.284, 0.351, 0.334 and 0.295
+ns and no passing cell. `access` at tt gave 0.855 ns, with CLK to `ren` 0.370
+ns, and `standby` at ff, 1.2 V, 27 C gave 1.377 nA a bit against 1.104 before.
+The other benches and corners have not been run again with it.
+
 The drawn array passes the kit's DRC with no error and matches its schematic
 in LVS (`signoff run signoff/dav8t_array.toml`, SIGNOFF PASS), and the
 project's rule script finds no LU.b or wide-metal violation (`make rules`).
