@@ -197,5 +197,7 @@ and RST_N pin, 23 in all. In ``access`` at tt, CLK to ``ren`` rose from 0.260
 to 0.370 ns and read access from 0.745 to 0.855 ns. In ``edge_race`` the
 smallest data lead fell to 0.284 ns (tt, with 0.295 at fs, 0.334 at ff and
 0.351 at ss) against 0.514 ns at ss before, and standby leakage at ff, 1.2 V,
-27 C rose from 1.104 to 1.377 nA a bit against the limit of 1.5 (runs of
-2026-12-24 on branch flow, one corner each).
+27 C rose from 1.104 to 1.377 nA a bit against the limit of 1.5. Power at tt
+rose from 267.9 to 324.1 uW, over the limit of 300 uW, and which of the tree
+and the delay cells takes how much is not yet measured (runs of 2026-12-24 on
+branch flow, one corner each).

@@ -76,7 +76,9 @@ flow gave 144 of 144 bits in `edge_race` at tt, ss, ff and fs, stray wordlines
 of 45.0, 35.3, 67.3 and 37.9 mV, data leads of 0.284, 0.351, 0.334 and 0.295
 ns and no passing cell. `access` at tt gave 0.855 ns, with CLK to `ren` 0.370
 ns, and `standby` at ff, 1.2 V, 27 C gave 1.377 nA a bit against 1.104 before.
-The other benches and corners have not been run again with it.
+`power` at tt gave 324.1 uW against 267.9 before, over the limit of 300 uW, so
+average_power is on the pending list. The other benches and corners have not
+been run again with it.
 
 The drawn array passes the kit's DRC with no error and matches its schematic
 in LVS (`signoff run signoff/dav8t_array.toml`, SIGNOFF PASS), and the
