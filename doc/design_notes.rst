@@ -167,3 +167,37 @@ during the reset cycles, and one such flip stopped the step control. A
 every whole-macro bench now gives every cell an initial condition of q = 0,
 which the operating point holds (``access`` at ss, run of 2026-12-24).
 
+
+Controller through the stock flow
+---------------------------------
+
+The first runs of the controller through the stock OpenROAD flow stopped in
+three places. The Liberty's fanout limit of 8 could not be met on the data
+select and on RST_N, which each drove 16 or more pins of hand-placed cells
+that the flow may not touch. Each half of the data latches now has its own
+select driver (sg13g2_buf_4) and reset driver (sg13g2_buf_2), kept apart in
+synthesis. The tree builder must reconnect every latch's GATE_N, which
+dont_touch forbids, so the latches leave dont_touch while the tree is built.
+Hold repair must put buffers between a pin and the multiplexer behind it,
+which dont_touch forbids too, so the hand-placed cells also leave it while
+hold repair runs, which only inserts buffers. The timing script then checks
+that all 49 hand-placed cells keep their masters.
+
+OpenSTA gives a latch that borrows a setup slack of exactly zero, so the
+stock hold repair would not add delay ahead of any latch. It now runs without
+that guard, and the timing script takes a latch's setup margin as the borrow
+left over at the closing edge. The keeper path through A1 of each hold
+multiplexer is a false path.
+
+The clock tree of sg13g2_buf_4 (three levels to the latches, two to the gates
+of ``ren`` and ``wen``) closes the latches 0.21 ns after the edge at the pin
+at the fast corner and 0.49 ns at the slow one (the flow's own timing), so
+hold repair put a delay cell (sg13g2_dlygate4sd3_1) behind every A, D, EN, WE
+and RST_N pin, 23 in all. In ``access`` at tt, CLK to ``ren`` rose from 0.260
+to 0.370 ns and read access from 0.745 to 0.855 ns. In ``edge_race`` the
+smallest data lead fell to 0.284 ns (tt, with 0.295 at fs, 0.334 at ff and
+0.351 at ss) against 0.514 ns at ss before, and standby leakage at ff, 1.2 V,
+27 C rose from 1.104 to 1.377 nA a bit against the limit of 1.5. Power at tt
+rose from 267.9 to 324.1 uW, over the limit of 300 uW, and which of the tree
+and the delay cells takes how much is not yet measured (runs of 2026-12-24 on
+branch flow, one corner each).

@@ -55,8 +55,8 @@ corner, here computed from the runs' own figures.
 | standby_leakage | at most 1.5 nA a bit | 1.104 nA | standby, ff 1.2 V 27 C, extracted array with the controller's gates |
 | average_power | at most 300 uW | 267.9 uW | power, tt 1.2 V 27 C, extracted array with the controller's gates |
 | controller_reset | no unknown output | 0 | controller (Icarus reset test of the RTL) |
-| controller_bench | no failed check | not measured | the bench is built, but the model is not on this branch yet |
-| controller_slack, controller_route | slack at least 0, no violation | not measured | the controller's flow is not built yet |
+| controller_bench | no failed check | not measured | the bench is built; its figures come with the next CI run |
+| controller_slack, controller_route | slack at least 0, no violation | 0.050 ns, 0 | controller_flow, slow and fast Liberty with 5% derate, routed controller (`signoff sim` at tt on branch flow, not yet in a whole CI run) |
 | model_access (stretch) | no limit | 0.728 ns (model) | model, tt, parameters from block runs with the extracted array; from `signoff sim` at commit 324946f, not yet from a whole CI run (1.209 ns at ss) |
 | read_access_mismatch (own row) | at most 1.15 ns | 0.845 ns | read_path, ss at -40 and 85 C, extracted array, 10 samples |
 | keeper_hold (own row) | no read-0 error | 0 | keeper_hold, ff and fs at 1.08 and 1.32 V, 85 C, extracted array |
@@ -66,6 +66,19 @@ corner, here computed from the runs' own figures.
 | write_passing_cells (own row) | no cell | 0 at each corner | edge_race, every corner, extracted array |
 | read0_margin (own row) | at least 100 mV | 461 mV | access, sf 1.08 V -40 C, extracted array |
 | rbl_fall (array's row) | at most 0.25 ns | 0.217 ns | array_rbl, ss 1.08 V -40 C, extracted array (0.130 at tt, 0.094 at ff) |
+
+Apart from controller_slack and controller_route, the rows above were run with
+the synthesised controller netlist. The transistor runs now take the
+controller's routed netlist from the stock OpenROAD flow, which adds a clock
+tree and a hold delay cell behind every A, D, EN, WE and RST_N pin (design
+notes, "Controller through the stock flow"). With it, `signoff sim` on branch
+flow gave 144 of 144 bits in `edge_race` at tt, ss, ff and fs, stray wordlines
+of 45.0, 35.3, 67.3 and 37.9 mV, data leads of 0.284, 0.351, 0.334 and 0.295
+ns and no passing cell. `access` at tt gave 0.855 ns, with CLK to `ren` 0.370
+ns, and `standby` at ff, 1.2 V, 27 C gave 1.377 nA a bit against 1.104 before.
+`power` at tt gave 324.1 uW against 267.9 before, over the limit of 300 uW, so
+average_power is on the pending list. The other benches and corners have not
+been run again with it.
 
 The drawn array passes the kit's DRC with no error and matches its schematic
 in LVS (`signoff run signoff/dav8t_array.toml`, SIGNOFF PASS), and the
@@ -103,9 +116,11 @@ make check
 ```
 
 `make all` installs the Python packages of `requirements.txt` (numpy, scipy,
-pytest, matplotlib and klayout), types out the array netlists, synthesises the
-controller, writes the bench stimuli and draws the array into
-`build/layout/dav8t_array.gds`. `make check` runs the Python tests, the
+pytest, matplotlib and klayout), types out the array netlists, runs the
+controller through the stock OpenROAD flow and writes its routed netlist,
+writes the bench stimuli and draws the array into
+`build/layout/dav8t_array.gds`. On a fresh clone it took 77 s of wall time
+and 117 s of CPU time on 3 cores, nearly all of it in the flow. `make check` runs the Python tests, the
 project's own rule script on the drawn array, and the whole sign-off of the
 array's configuration and then of the macro. The Python tests alone run with
 `make test`. While designing, one bench at one corner runs with
@@ -117,7 +132,7 @@ crossings of the specification's ranges, in doc/crossings.rst) and
 `make clock-sweep` (the shortest low phase at ss, in the datasheet).
 
 The machine needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, Yosys,
-Icarus Verilog, KLayout's Python module (in `$PYTHON_EXE` or from
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Icarus Verilog, KLayout's Python module (in `$PYTHON_EXE` or from
 `requirements.txt`), `signoff`, and Python 3. `.ci/run` installs any missing
 Debian tools and then runs the same two commands.
 
@@ -142,9 +157,9 @@ first landing (schematic array) no longer holds and is removed.
 | bench/ | plain ngspice decks, one a bench |
 | rtl/ | the controller in SystemVerilog |
 | tb/ | the controller's reset test and its self-checking bench around the model |
-| dav8t/ | Python measurement code run after the decks, the stimulus writer and the gate netlist converter |
+| dav8t/ | Python measurement code run after the decks, and the stimulus writer |
 | tests/ | pytest tests, with the project's own inputs in tests/cases/ and the planted faults in tests/cases/faults/ |
 | layout/ | the script that draws the array, and the project's rule script for LU.b and wide-metal spacing |
-| flow/ | the controller's synthesis script |
+| flow/ | the controller's configuration for the stock OpenROAD flow, its constraints, hooks and timing script, the script that writes its routed netlist, and its own synthesis for the gate-level reset test |
 | signoff/ | the macro's configuration, the array's analog configuration, the locked limits and the pending list |
 | doc/ | datasheet, design notes, design review, crossings and the layout pictures |
