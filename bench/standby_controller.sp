@@ -27,10 +27,11 @@ xbrf ren_far ren vtb 0 sg13g2_buf_1
 xbwf wen_far wen vtb 0 sg13g2_buf_1
 
 * CONTROLLER
-xctrl clk rst_n en we a a a a d d d d d d d d d d d d d d d d
-+ ren_far wen_far addr0 addr1 addr2 addr3 ren wen
-+ wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11
-+ wdata12 wdata13 wdata14 wdata15 vdd 0 dav8t_ctrl
+xctrl a a a a clk d d d d d d d d d d d d d d d d
++ en ren_far rst_n we wen_far addr0 addr1 addr2 addr3 ren
++ wdata0 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15
++ wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9
++ wen vdd 0 dav8t_ctrl
 
 .tran 1n 350n 0 5n
 .save i(vdd)
