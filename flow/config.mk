@@ -29,10 +29,9 @@ export POST_SYNTH_TCL = $(FLOW_DIR)/preserve_cells.tcl
 export BUFFER_PORTS_ARGS = -inputs
 
 # CLOCK TREE
-# Liberty's fanout limit of 8 binds the tree's leaves too. buf_4 and buf_8
-# keep the tree's delay, and so the hold buffers on every input, smaller than
-# the default buf_2. The latches leave dont_touch while the tree is built, and
-# the repair after the tree runs in POST_CTS_TCL, once they are marked again.
+# The RTL's three buf_8 are the whole tree, so the tree builder runs with no
+# clock and the repair after it runs in POST_CTS_TCL, once the clock is back.
+# The settings below serve only if a tree were built.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export CTS_BUF_LIST = sg13g2_buf_4 sg13g2_buf_8

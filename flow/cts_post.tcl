@@ -1,4 +1,6 @@
 source [file join [file dirname [info script]] preserve_cells.tcl]
+read_sdc [file join [file dirname [info script]] dav8t_ctrl.sdc]
+set_propagated_clock [all_clocks]
 
 # SETUP REPAIR
 repair_timing_helper -setup

@@ -1,10 +1,6 @@
-# The tree builder must reconnect every latch's GATE_N, which dont_touch
-# forbids, so the latches are released for the tree alone.
-set released 0
-foreach inst [[ord::get_db_block] getInsts] {
-  if { [[$inst getMaster] getName] == "sg13g2_dllrq_1" } {
-    $inst setDoNotTouch 0
-    incr released
-  }
-}
-puts "dont_touch 0 on $released latches for the clock tree"
+# NO CLOCK TREE
+# The RTL drives the latches through three hand-placed buf_8, so the clock is
+# removed while the tree builder runs and read again in POST_CTS_TCL. A tree
+# of its own added two levels ahead of the latches and a hold buffer on every
+# input.
+delete_clock [all_clocks]

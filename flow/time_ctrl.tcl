@@ -13,9 +13,9 @@ set_timing_derate -late 1.05
 set masters {
   {\.latch_cell$|^(enable|write)_cell$} sg13g2_dllrq_1
   {\.hold_cell$|^(enable|write)_hold$} sg13g2_mux2_1
-  {^read_driver$} sg13g2_buf_8
+  {^(read|clock_control|clock_data_low|clock_data_high)_driver$} sg13g2_buf_8
   {^data_select_(low|high)_driver$} sg13g2_buf_4
-  {^data_reset_(low|high)_driver$} sg13g2_buf_2
+  {^data_reset_(low|high)_driver$} sg13g2_or2_2
 }
 set kept 0
 foreach inst [[ord::get_db_block] getInsts] {
@@ -29,10 +29,10 @@ foreach inst [[ord::get_db_block] getInsts] {
     }
   }
 }
-if { $kept != 49 } {
-  error "found $kept of the 49 hand-placed cells"
+if { $kept != 52 } {
+  error "found $kept of the 52 hand-placed cells"
 }
-puts "hand-placed cells: 49 kept, each dont_touch on its own master"
+puts "hand-placed cells: 52 kept, each dont_touch on its own master"
 
 # REPORTS
 check_setup -verbose

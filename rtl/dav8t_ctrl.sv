@@ -20,21 +20,34 @@ module dav8t_ctrl (
   logic        write_latch;
   logic        read_gate;
   logic        data_hold;
+  logic        data_clear_n;
 
   // INPUT LATCHES
-  // Every input latch is transparent while CLK is low and closes on the clock
-  // pin itself, so that the hold time at the pins stays below a kit flip-flop's
-  // clock to output. A, EN and WE also hold their old value until both
-  // far-end returns have fallen, because a wordline that is still open would
-  // pulse on another row while the address moves.
+  // Every input latch is transparent while CLK is low and closes one buffer
+  // after the clock pin, so that the hold time at the pins stays below a kit
+  // flip-flop's clock to output. A, EN and WE also hold their old value until
+  // both far-end returns have fallen, because a wordline that is still open
+  // would pulse on another row while the address moves.
   assign returns_high = REN_FAR | WEN_FAR;
 
 `ifdef SYNTHESIS
+  // CLOCK DRIVERS
+  // Three buf_8 drive the latches, eight at most each, as Liberty's fanout
+  // limit asks. The flow builds no clock tree of its own, because the tree's
+  // levels delayed the latches enough to need a hold buffer on every input.
+  // The drivers are kept, or synthesis would merge them into one.
+  logic [2:0] latch_clock;
+
+  (* keep *) sg13g2_buf_8 clock_control_driver   (.A(CLK), .X(latch_clock[0]));
+  (* keep *) sg13g2_buf_8 clock_data_low_driver  (.A(CLK), .X(latch_clock[1]));
+  (* keep *) sg13g2_buf_8 clock_data_high_driver (.A(CLK), .X(latch_clock[2]));
+
   // The multiplexer that keeps the old value is placed by hand with its latch,
   // because synthesis would fold it into the latch enable and put a gate
-  // between the clock pin and the latch. Reset clears EN and WE alone, so that
-  // a reset during a write closes the wordline without moving the address
-  // under it. The address latches have the same cell with its reset tied off.
+  // between the clock and the latch. Reset clears EN alone, so that a reset
+  // during a write closes the wordline without moving the address under it,
+  // and ren cannot pulse as it would if WE cleared first. The address and
+  // write latches have the same cell with its reset tied off.
   logic [3:0] address_next;
   logic       enable_next;
   logic       write_next;
@@ -42,27 +55,28 @@ module dav8t_ctrl (
   for (genvar bit_index = 0; bit_index < 4; bit_index++) begin : address_bits
     sg13g2_mux2_1 hold_cell (.A0(A[bit_index]), .A1(address_latch[bit_index]), .S(returns_high),
                              .X(address_next[bit_index]));
-    sg13g2_dllrq_1 latch_cell (.D(address_next[bit_index]), .GATE_N(CLK), .RESET_B(1'b1),
+    sg13g2_dllrq_1 latch_cell (.D(address_next[bit_index]), .GATE_N(latch_clock[0]), .RESET_B(1'b1),
                                .Q(address_latch[bit_index]));
   end
 
   sg13g2_mux2_1  enable_hold (.A0(EN), .A1(enable_latch), .S(returns_high), .X(enable_next));
-  sg13g2_dllrq_1 enable_cell (.D(enable_next), .GATE_N(CLK), .RESET_B(RST_N), .Q(enable_latch));
+  sg13g2_dllrq_1 enable_cell (.D(enable_next), .GATE_N(latch_clock[0]), .RESET_B(RST_N), .Q(enable_latch));
   sg13g2_mux2_1  write_hold  (.A0(WE), .A1(write_latch), .S(returns_high), .X(write_next));
-  sg13g2_dllrq_1 write_cell  (.D(write_next), .GATE_N(CLK), .RESET_B(RST_N), .Q(write_latch));
+  sg13g2_dllrq_1 write_cell  (.D(write_next), .GATE_N(latch_clock[0]), .RESET_B(1'b1), .Q(write_latch));
 `else
   always_latch
     if (!CLK && !returns_high)
       address_latch <= A;
 
   always_latch
-    if (!RST_N) begin
+    if (!RST_N)
       enable_latch <= 1'b0;
-      write_latch  <= 1'b0;
-    end else if (!CLK && !returns_high) begin
+    else if (!CLK && !returns_high)
       enable_latch <= EN;
-      write_latch  <= WE;
-    end
+
+  always_latch
+    if (!CLK && !returns_high)
+      write_latch <= WE;
 `endif
 
   assign addr = address_latch;
@@ -85,8 +99,11 @@ module dav8t_ctrl (
   // while CLK is low, EN and WE at the pins ask for a write, and both far-end
   // returns have fallen, so the bitlines settle before the write wordline
   // opens and stay still through reads. EN and WE therefore need a longer
-  // setup than D. Reset clears wdata.
+  // setup than D. Reset clears wdata, but only once the write wordline has
+  // closed, so that a reset during a write leaves each bit of the word with
+  // its old or its new value rather than writing zeros.
   assign data_hold = returns_high | ~(EN & WE);
+  assign data_clear_n = RST_N | WEN_FAR;
 
 `ifdef SYNTHESIS
   // Liberty allows a fanout of 8, so each half of the data latches has its
@@ -98,18 +115,18 @@ module dav8t_ctrl (
 
   (* keep *) sg13g2_buf_4 data_select_low_driver  (.A(data_hold), .X(data_select[0]));
   (* keep *) sg13g2_buf_4 data_select_high_driver (.A(data_hold), .X(data_select[1]));
-  (* keep *) sg13g2_buf_2 data_reset_low_driver   (.A(RST_N), .X(data_reset_n[0]));
-  (* keep *) sg13g2_buf_2 data_reset_high_driver  (.A(RST_N), .X(data_reset_n[1]));
+  (* keep *) sg13g2_or2_2 data_reset_low_driver   (.A(RST_N), .B(WEN_FAR), .X(data_reset_n[0]));
+  (* keep *) sg13g2_or2_2 data_reset_high_driver  (.A(RST_N), .B(WEN_FAR), .X(data_reset_n[1]));
 
   for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : data_bits
     sg13g2_mux2_1 hold_cell (.A0(D[bit_index]), .A1(wdata[bit_index]),
                              .S(data_select[bit_index / 8]), .X(data_next[bit_index]));
-    sg13g2_dllrq_1 latch_cell (.D(data_next[bit_index]), .GATE_N(CLK),
+    sg13g2_dllrq_1 latch_cell (.D(data_next[bit_index]), .GATE_N(latch_clock[1 + bit_index / 8]),
                                .RESET_B(data_reset_n[bit_index / 8]), .Q(wdata[bit_index]));
   end
 `else
   always_latch
-    if (!RST_N)
+    if (!data_clear_n)
       wdata <= '0;
     else if (!CLK && !data_hold)
       wdata <= D;
