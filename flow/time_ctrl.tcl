@@ -15,7 +15,6 @@ set masters {
   {\.hold_cell$|^(enable|write)_hold$} sg13g2_mux2_1
   {^(read|clock_control|clock_data_low|clock_data_high)_driver$} sg13g2_buf_8
   {^data_select_(low|high)_driver$} sg13g2_buf_4
-  {^data_reset_(low|high)_driver$} sg13g2_or2_2
 }
 set kept 0
 foreach inst [[ord::get_db_block] getInsts] {
@@ -29,10 +28,10 @@ foreach inst [[ord::get_db_block] getInsts] {
     }
   }
 }
-if { $kept != 52 } {
-  error "found $kept of the 52 hand-placed cells"
+if { $kept != 50 } {
+  error "found $kept of the 50 hand-placed cells"
 }
-puts "hand-placed cells: 52 kept, each dont_touch on its own master"
+puts "hand-placed cells: 50 kept, each dont_touch on its own master"
 
 # REPORTS
 check_setup -verbose

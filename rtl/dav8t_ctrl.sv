@@ -20,7 +20,6 @@ module dav8t_ctrl (
   logic        write_latch;
   logic        read_gate;
   logic        data_hold;
-  logic        data_clear_n;
 
   // INPUT LATCHES
   // Every input latch is transparent while CLK is low and closes one buffer
@@ -99,36 +98,32 @@ module dav8t_ctrl (
   // while CLK is low, EN and WE at the pins ask for a write, and both far-end
   // returns have fallen, so the bitlines settle before the write wordline
   // opens and stay still through reads. EN and WE therefore need a longer
-  // setup than D. Reset clears wdata, but only once the write wordline has
-  // closed, so that a reset during a write leaves each bit of the word with
-  // its old or its new value rather than writing zeros.
-  assign data_hold = returns_high | ~(EN & WE);
-  assign data_clear_n = RST_N | WEN_FAR;
+  // setup than D. The data latches have no reset. While RST_N is low they
+  // follow D as for a write, in the low phase once both returns have fallen,
+  // so wdata is known after reset, and a reset during a write leaves each bit
+  // of the word with its old or its new value rather than clearing it under
+  // an open write wordline.
+  assign data_hold = returns_high | (~(EN & WE) & RST_N);
 
 `ifdef SYNTHESIS
   // Liberty allows a fanout of 8, so each half of the data latches has its
-  // own select and reset driver. The twin drivers are kept, or synthesis
-  // would merge them back into one.
+  // own select driver. The twin drivers are kept, or synthesis would merge
+  // them back into one.
   logic [1:0]  data_select;
-  logic [1:0]  data_reset_n;
   logic [15:0] data_next;
 
   (* keep *) sg13g2_buf_4 data_select_low_driver  (.A(data_hold), .X(data_select[0]));
   (* keep *) sg13g2_buf_4 data_select_high_driver (.A(data_hold), .X(data_select[1]));
-  (* keep *) sg13g2_or2_2 data_reset_low_driver   (.A(RST_N), .B(WEN_FAR), .X(data_reset_n[0]));
-  (* keep *) sg13g2_or2_2 data_reset_high_driver  (.A(RST_N), .B(WEN_FAR), .X(data_reset_n[1]));
 
   for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : data_bits
     sg13g2_mux2_1 hold_cell (.A0(D[bit_index]), .A1(wdata[bit_index]),
                              .S(data_select[bit_index / 8]), .X(data_next[bit_index]));
     sg13g2_dllrq_1 latch_cell (.D(data_next[bit_index]), .GATE_N(latch_clock[1 + bit_index / 8]),
-                               .RESET_B(data_reset_n[bit_index / 8]), .Q(wdata[bit_index]));
+                               .RESET_B(1'b1), .Q(wdata[bit_index]));
   end
 `else
   always_latch
-    if (!data_clear_n)
-      wdata <= '0;
-    else if (!CLK && !data_hold)
+    if (!CLK && !data_hold)
       wdata <= D;
 `endif
 
