@@ -54,6 +54,7 @@ build/stim/%.inc: dav8t/stimulus.py
 # times at the slow and fast corners. About 80 s on 3 cores.
 FLOW_CORES ?= 3
 FLOW_ODB = build/flow/results/ihp-sg13g2/dav8t_ctrl/base/6_final.odb
+FLOW_SPEF = $(dir $(FLOW_ODB))6_final.spef
 FLOW_SOURCES = rtl/dav8t_ctrl.sv flow/config.mk flow/dav8t_ctrl.sdc flow/preserve_cells.tcl \
 	flow/cts_pre.tcl flow/cts_post.tcl flow/time_ctrl.tcl flow/run_flow.sh
 
@@ -82,11 +83,12 @@ $(CTRL_BUILD)/dav8t_ctrl.v: rtl/dav8t_ctrl.sv flow/synth_ctrl.tcl
 	mkdir -p $(CTRL_BUILD)
 	yosys -q -l $(CTRL_BUILD)/synth.log -p 'tcl flow/synth_ctrl.tcl $@'
 
-$(CTRL_BUILD)/dav8t_ctrl.spice: $(FLOW_ODB) flow/write_ctrl_cdl.tcl
+$(CTRL_BUILD)/dav8t_ctrl.spice: $(FLOW_ODB) flow/write_ctrl_cdl.tcl dav8t/spef_caps.py
 	mkdir -p $(CTRL_BUILD)
 	CTRL_ODB=$(FLOW_ODB) CTRL_NETLIST=$@ openroad -no_init -no_splash -exit -threads 1 \
 		flow/write_ctrl_cdl.tcl > $(CTRL_BUILD)/write_cdl.log 2>&1 \
 		|| { cat $(CTRL_BUILD)/write_cdl.log; rm -f $@; exit 1; }
+	$(PYTHON) -m dav8t.spef_caps $(FLOW_SPEF) $@ || { rm -f $@; exit 1; }
 
 ctrl-reset:
 	mkdir -p $(CTRL_BUILD)

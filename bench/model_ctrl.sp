@@ -39,10 +39,12 @@ xba3 a3 a3_src vtb 0 sg13g2_buf_4
 xbd d d_src vtb 0 sg13g2_buf_8   ; all 16 data pins
 
 * CONTROLLER
-xctrl clk rst_n en we a0 a1 a2 a3 d d d d d d d d d d d d d d d d
-+ ren_far wen_far addr0 addr1 addr2 addr3 ren wen
-+ wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11
-+ wdata12 wdata13 wdata14 wdata15 vctrl 0 dav8t_ctrl
+* Ports in write_cdl's order, sorted by name.
+xctrl a0 a1 a2 a3 clk d d d d d d d d d d d d d d d d
++ en ren_far rst_n we wen_far addr0 addr1 addr2 addr3 ren
++ wdata0 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15
++ wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9
++ wen vctrl 0 dav8t_ctrl
 
 * ESTIMATED WIRE LOADS
 * As in the macro netlist.

@@ -13,7 +13,9 @@ set_timing_derate -late 1.05
 set masters {
   {\.latch_cell$|^(enable|write)_cell$} sg13g2_dllrq_1
   {\.hold_cell$|^(enable|write)_hold$} sg13g2_mux2_1
-  {^(read|clock_control|clock_data_low|clock_data_high)_driver$} sg13g2_buf_8
+  {^read_driver$} sg13g2_buf_8
+  {^clock_(control|data_low|data_high)_driver$} sg13g2_buf_4
+  {^reset_(address|data_low|data_high)_driver$} sg13g2_buf_2
   {^data_select_(low|high)_driver$} sg13g2_buf_4
 }
 set kept 0
@@ -28,10 +30,10 @@ foreach inst [[ord::get_db_block] getInsts] {
     }
   }
 }
-if { $kept != 50 } {
-  error "found $kept of the 50 hand-placed cells"
+if { $kept != 53 } {
+  error "found $kept of the 53 hand-placed cells"
 }
-puts "hand-placed cells: 50 kept, each dont_touch on its own master"
+puts "hand-placed cells: 53 kept, each dont_touch on its own master"
 
 # REPORTS
 check_setup -verbose

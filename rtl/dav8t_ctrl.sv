@@ -20,6 +20,8 @@ module dav8t_ctrl (
   logic        write_latch;
   logic        read_gate;
   logic        data_hold;
+  logic [3:0]  address_in;
+  logic [15:0] data_in;
 
   // INPUT LATCHES
   // Every input latch is transparent while CLK is low and closes one buffer
@@ -29,17 +31,37 @@ module dav8t_ctrl (
   // would pulse on another row while the address moves.
   assign returns_high = REN_FAR | WEN_FAR;
 
+  // While RST_N is low the address and data latches take zeros in the low
+  // phase, once both returns have fallen, so addr and wdata are known after
+  // reset whatever A and D carry.
+`ifdef SYNTHESIS
+  // RESET DRIVERS
+  // RST_N reaches the hand-placed enable latch, which the flow may not
+  // buffer around, so the twenty gates on A and D get their own drivers.
+  logic [2:0] reset_gate;
+
+  (* keep *) sg13g2_buf_2 reset_address_driver   (.A(RST_N), .X(reset_gate[0]));
+  (* keep *) sg13g2_buf_2 reset_data_low_driver  (.A(RST_N), .X(reset_gate[1]));
+  (* keep *) sg13g2_buf_2 reset_data_high_driver (.A(RST_N), .X(reset_gate[2]));
+
+  assign address_in = A & {4{reset_gate[0]}};
+  assign data_in    = D & {{8{reset_gate[2]}}, {8{reset_gate[1]}}};
+`else
+  assign address_in = A & {4{RST_N}};
+  assign data_in    = D & {16{RST_N}};
+`endif
+
 `ifdef SYNTHESIS
   // CLOCK DRIVERS
-  // Three buf_8 drive the latches, eight at most each, as Liberty's fanout
+  // Three buf_4 drive the latches, eight at most each, as Liberty's fanout
   // limit asks. The flow builds no clock tree of its own, because the tree's
   // levels delayed the latches enough to need a hold buffer on every input.
   // The drivers are kept, or synthesis would merge them into one.
   logic [2:0] latch_clock;
 
-  (* keep *) sg13g2_buf_8 clock_control_driver   (.A(CLK), .X(latch_clock[0]));
-  (* keep *) sg13g2_buf_8 clock_data_low_driver  (.A(CLK), .X(latch_clock[1]));
-  (* keep *) sg13g2_buf_8 clock_data_high_driver (.A(CLK), .X(latch_clock[2]));
+  (* keep *) sg13g2_buf_4 clock_control_driver   (.A(CLK), .X(latch_clock[0]));
+  (* keep *) sg13g2_buf_4 clock_data_low_driver  (.A(CLK), .X(latch_clock[1]));
+  (* keep *) sg13g2_buf_4 clock_data_high_driver (.A(CLK), .X(latch_clock[2]));
 
   // The multiplexer that keeps the old value is placed by hand with its latch,
   // because synthesis would fold it into the latch enable and put a gate
@@ -52,7 +74,7 @@ module dav8t_ctrl (
   logic       write_next;
 
   for (genvar bit_index = 0; bit_index < 4; bit_index++) begin : address_bits
-    sg13g2_mux2_1 hold_cell (.A0(A[bit_index]), .A1(address_latch[bit_index]), .S(returns_high),
+    sg13g2_mux2_1 hold_cell (.A0(address_in[bit_index]), .A1(address_latch[bit_index]), .S(returns_high),
                              .X(address_next[bit_index]));
     sg13g2_dllrq_1 latch_cell (.D(address_next[bit_index]), .GATE_N(latch_clock[0]), .RESET_B(1'b1),
                                .Q(address_latch[bit_index]));
@@ -65,7 +87,7 @@ module dav8t_ctrl (
 `else
   always_latch
     if (!CLK && !returns_high)
-      address_latch <= A;
+      address_latch <= address_in;
 
   always_latch
     if (!RST_N)
@@ -99,10 +121,9 @@ module dav8t_ctrl (
   // returns have fallen, so the bitlines settle before the write wordline
   // opens and stay still through reads. EN and WE therefore need a longer
   // setup than D. The data latches have no reset. While RST_N is low they
-  // follow D as for a write, in the low phase once both returns have fallen,
-  // so wdata is known after reset, and a reset during a write leaves each bit
-  // of the word with its old or its new value rather than clearing it under
-  // an open write wordline.
+  // open as for a write and take zeros, in the low phase once both returns
+  // have fallen, so a reset during a write does not move the write bitlines
+  // under an open write wordline.
   assign data_hold = returns_high | (~(EN & WE) & RST_N);
 
 `ifdef SYNTHESIS
@@ -116,7 +137,7 @@ module dav8t_ctrl (
   (* keep *) sg13g2_buf_4 data_select_high_driver (.A(data_hold), .X(data_select[1]));
 
   for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : data_bits
-    sg13g2_mux2_1 hold_cell (.A0(D[bit_index]), .A1(wdata[bit_index]),
+    sg13g2_mux2_1 hold_cell (.A0(data_in[bit_index]), .A1(wdata[bit_index]),
                              .S(data_select[bit_index / 8]), .X(data_next[bit_index]));
     sg13g2_dllrq_1 latch_cell (.D(data_next[bit_index]), .GATE_N(latch_clock[1 + bit_index / 8]),
                                .RESET_B(1'b1), .Q(wdata[bit_index]));
@@ -124,7 +145,7 @@ module dav8t_ctrl (
 `else
   always_latch
     if (!CLK && !data_hold)
-      wdata <= D;
+      wdata <= data_in;
 `endif
 
 endmodule

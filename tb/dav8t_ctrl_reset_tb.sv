@@ -55,19 +55,21 @@ module dav8t_ctrl_reset_tb;
   // SEQUENCE
   // The clock first runs with unknown inputs, which leaves the enables and
   // their far-end returns unknown as at power-up. Reset is then held over two
-  // rising edges, and the controller idles, writes, reads and idles again with
-  // every output checked in both phases.
+  // rising edges with every other input still unknown, as from a processor
+  // that is itself in reset. The controller then idles, writes, reads and
+  // idles again with every output checked in both phases.
   initial begin
     repeat (2) @(posedge CLK);
     #(LAUNCH);
     RST_N = 1'b0;
+
+    repeat (2) @(posedge CLK);
+    #(LAUNCH);
+    RST_N = 1'b1;
     EN = 1'b0;
     WE = 1'b0;
     A  = 4'ha;
     D  = 16'h5a5a;
-
-    repeat (2) @(posedge CLK);
-    #(LAUNCH) RST_N = 1'b1;
     #(PERIOD / 4 - LAUNCH) sample();
     @(negedge CLK);
     #(PERIOD / 4) sample();

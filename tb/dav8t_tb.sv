@@ -32,7 +32,7 @@ module dav8t_tb;
   localparam int ADDRESS = 3;      // addr through an access
   localparam int WRITE_DATA = 4;   // wdata through a write
   localparam int RESET_WORD = 5;   // every bit of the word cut by reset is old or new
-  localparam int RESET_CLEAR = 6;  // reset closes the write, keeps addr, and wdata then takes D
+  localparam int RESET_CLEAR = 6;  // reset closes the write, keeps addr, and then clears wdata
   localparam int ADDRESS_STILL = 7;  // addr still while a wordline may be open
   localparam int DATA_STILL = 8;     // wdata still while a write wordline may be open
   localparam int CLASSES = 9;
@@ -122,11 +122,11 @@ module dav8t_tb;
     if (`CTRL_PATH.wen !== 1'b0 || `CTRL_PATH.WEN_FAR !== 1'b0)
       data_moved = 1'b1;
 
-  // Under reset the data latches follow D once the write wordline has
+  // Under reset the data latches take zeros once the write wordline has
   // closed, which is checked as reset is released.
   always @(posedge RST_N)
     if (checking && current_operation == RESET_WRITE)
-      check(RESET_CLEAR, `CTRL_PATH.wdata === D, "wdata takes D by the end of reset");
+      check(RESET_CLEAR, `CTRL_PATH.wdata === 16'h0000, "wdata cleared by the end of reset");
 
   always @(posedge CLK) begin
     operation_t  operation;
