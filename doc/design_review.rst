@@ -101,8 +101,8 @@ stands in ``signoff/pending``.
      - Setup and hold of A, EN, WE and D are stated in the datasheet, and
        ``edge_race`` launches all inputs at the hold limit as well as at
        300 ps and at the setup limit.
-     - ``edge_race`` at every corner (row edge_race_data). The flow's minimum
-       input delay is not built yet.
+     - ``edge_race`` at every corner (row edge_race_data), and the flow's
+       minimum input delay of 0.1 ns (row controller_slack).
    * - S2
      - The power bench can run without toggling a write bitline or flipping a
        cell, if the array already holds the pattern that is written.
@@ -218,6 +218,82 @@ tables.
      - The stock OpenROAD flow may buffer the clock before the latch gates
        and resize or remove the hand-placed buffers.
      - Minor
-     - The hand-placed cells are to be kept by the flow and the clock tree's
-       delay counted in the latch hold. The flow is not built yet.
-     - Open: ``controller_flow`` stands in ``signoff/pending``.
+     - Found in the first flow runs: the flow's own tree of buf_4 closed the
+       latches 0.21 to 0.49 ns after the pin, hold repair put a delay cell on
+       every input, and power at tt rose to 324.1 uW. The RTL now places
+       three buf_4 clock drivers by hand, the flow builds no tree of its own,
+       and every hand-placed cell is dont_touch and checked after routing.
+     - ``controller_flow`` (rows controller_slack and controller_route, slow
+       and fast Liberty with 5% derate), ``power`` at tt (row average_power)
+       and ``edge_race`` at every corner.
+
+Review of the controller after the flow
+---------------------------------------
+
+The flow forced changes to the controller's clock, reset and drivers. The
+changed plan was reviewed by reading alone, from the specification and the
+changed plan, after those changes had been built and simulated at one corner,
+so this review came after the build rather than before it. Rows C1 to C5 are
+its findings, with its hand estimates from typical standard-cell figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With A and D unknown during reset, or the clock stopped high through
+       reset, the data latches (which had lost their reset so that a reset
+       during a write would not clear the word) keep an unknown wdata until
+       the first write.
+     - Serious
+     - A and D are gated by RST_N through three hand-placed buf_2, so the
+       address and data latches take zeros in the low phase once both
+       returns have fallen. The datasheet asks for at least one low phase of
+       CLK while RST_N is low.
+     - ``controller`` reset test, now with A, D, EN and WE unknown through
+       reset, on the RTL and the gate netlist (row controller_reset).
+   * - C2
+     - The power row was not shown after the change. The three clock drivers
+       now charge the latch gates from the macro supply, and the netlist from
+       write_cdl carries no routed wire, so a power run reads low.
+     - Serious
+     - The clock drivers are buf_4 rather than buf_8, and ``make ctrl`` adds
+       each routed net's capacitance from the flow's SPEF to the netlist
+       (``dav8t.spef_caps``).
+     - ``power`` at tt (row average_power) on the routed netlist with its
+       wire.
+   * - C3
+     - The pin setup and hold were carried over while the latches moved one
+       buffer behind the pin, and hold repair added a delay cell on one
+       input.
+     - Minor
+     - The flow's SDC holds every input to the datasheet's setup (maximum
+       input delay of the period less the setup) and hold (minimum input
+       delay of 0.1 ns), and the routed controller meets them at the slow
+       and fast Liberty with 5% derate. The delay cell is on RST_N.
+     - ``controller_flow`` (row controller_slack); ``edge_race`` launches
+       every input together at the setup limits and at the hold limit at
+       every corner.
+   * - C4
+     - The release of RST_N has no stated recovery, and a release just before
+       the edge can leave the EN latch marginal and cut a wordline short.
+     - Minor
+     - RST_N is timed in the SDC with the setup of EN (1.2 ns) and the hold
+       of 0.1 ns, which covers the EN latch's recovery and removal, and the
+       datasheet states both. No transistor run sweeps the release.
+     - ``controller_flow`` only; the transistor sweep of the release is not
+       built.
+   * - C5
+     - The claim that a reset during a write leaves every bit of the word
+       old or new rests on the model, whose write follows its own equations.
+       A write wordline cut to a runt pulse can leave a cell near its trip
+       point.
+     - Minor
+     - None in the logic. The datasheet states that the word being written
+       when reset falls is undefined, and that the model gives old or new.
+     - ``controller`` bench on the model only; no transistor run.

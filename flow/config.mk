@@ -24,9 +24,10 @@ export PLACE_DENSITY = 0.60
 # the database, which stops the flow resizing or removing them.
 export POST_SYNTH_TCL = $(FLOW_DIR)/preserve_cells.tcl
 
-# Port buffers go on the inputs only, so that nothing follows the buf_8 on
-# ren.
-export BUFFER_PORTS_ARGS = -inputs
+# No port buffers. Each input pin drives one gate or a hand-placed
+# multiplexer, and nothing may follow the buf_8 on ren. Buffers on every
+# input cost 0.1 nA a bit of standby at ff.
+export DONT_BUFFER_PORTS = 1
 
 # CLOCK TREE
 # The RTL's three buf_8 are the whole tree, so the tree builder runs with no
