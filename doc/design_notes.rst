@@ -190,14 +190,54 @@ left over at the closing edge. The keeper path through A1 of each hold
 multiplexer is a false path.
 
 The clock tree of sg13g2_buf_4 (three levels to the latches, two to the gates
-of ``ren`` and ``wen``) closes the latches 0.21 ns after the edge at the pin
+of ``ren`` and ``wen``) closed the latches 0.21 ns after the edge at the pin
 at the fast corner and 0.49 ns at the slow one (the flow's own timing), so
 hold repair put a delay cell (sg13g2_dlygate4sd3_1) behind every A, D, EN, WE
 and RST_N pin, 23 in all. In ``access`` at tt, CLK to ``ren`` rose from 0.260
-to 0.370 ns and read access from 0.745 to 0.855 ns. In ``edge_race`` the
-smallest data lead fell to 0.284 ns (tt, with 0.295 at fs, 0.334 at ff and
-0.351 at ss) against 0.514 ns at ss before, and standby leakage at ff, 1.2 V,
-27 C rose from 1.104 to 1.377 nA a bit against the limit of 1.5. Power at tt
-rose from 267.9 to 324.1 uW, over the limit of 300 uW, and which of the tree
-and the delay cells takes how much is not yet measured (runs of 2026-12-24 on
-branch flow, one corner each).
+to 0.370 ns and read access from 0.745 to 0.855 ns, standby leakage at ff,
+1.2 V, 27 C rose from 1.104 to 1.377 nA a bit, and power at tt rose from
+267.9 to 324.1 uW, over the limit of 300 uW (runs of 2026-12-24, one corner
+each, on the first routed netlist). The RTL now drives the latches through
+three hand-placed buf_4, eight loads at most each, and the ``ren`` and
+``wen`` gates stay on the CLK pin. A hook deletes the clock while the flow's
+tree builder runs and the SDC is read again after it, so the flow builds no
+tree. Hold repair then adds one delay cell, on RST_N.
+
+The netlist from write_cdl carries no wire, so ``make ctrl`` now adds each
+routed net's capacitance from the flow's SPEF (339 fF over 107 nets).
+
+Port buffers
+------------
+
+With A and D gated by reset (below), the flow's port buffering put a buf_1
+behind each of the 22 inputs, which raised the controller's own standby at
+ff, 1.2 V, 27 C to 0.540 nA a bit against the project's 0.5
+(``standby_controller``). The flow now adds no port buffers, and the same run
+gives 0.480 nA a bit.
+
+Reset during a write
+--------------------
+
+The controller bench around the model read a word of 0000 after a reset in
+the high phase of a write of that word. Reset cleared the write data latches
+at once, while the write wordline was still closing, so zeros were written.
+The same bench on the gate netlist showed ``ren`` pulsing as reset cleared
+both enable latches, because the WE latch cleared one gate ahead of the EN
+latch. Reset now clears the EN latch alone, and the data latches lost their
+reset. Two ways to clear wdata later were tried first. A clear held off by
+WEN_FAR still wrote zeros when reset fell 0.3 ns after the edge, before the
+return had risen. A clear in the low phase, with CLK in its OR, failed the
+latch's removal check at the rising edge by 24 ps at the slow corner. While
+RST_N is low the address and data latches now take zeros through an AND gate
+on each of A and D, in the low phase once both returns have fallen, as a
+write would. The reset test now holds A, D, EN and WE unknown through reset.
+
+Model lines stuck high
+----------------------
+
+The model first delayed each line with a plain delayed assignment and
+different rise and fall delays. A pulse shorter than the difference let its
+rise land after its fall, so ``ren`` and its return stayed high and the
+controller's latches froze, which the controller bench counted as 646
+failures on the gate netlist. Each line is now an inertial delay, in which
+only the last change within the delay takes effect.
