@@ -31,6 +31,12 @@ set_input_delay -clock clk -clock_fall -fall -min 0.2 -add_delay $returns
 # holds the stored value, so no data passes that way.
 set_false_path -through [get_pins {*hold_cell/A1 *_hold/A1}]
 
+# DATA LATCH ENABLES
+# The OR gates ahead of the data latches' gates are latch enables, not clock
+# gates. data_hold may move in the low phase, when it only opens a latch onto
+# the value that its multiplexer already holds, so no gating check applies.
+set_disable_inferred_clock_gating [get_cells {clock_data_low_driver clock_data_high_driver}]
+
 # DERATE
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

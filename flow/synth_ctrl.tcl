@@ -22,8 +22,9 @@ opt_clean -purge
 
 # CHECKS
 # Twenty-two low-transparent input latches, each behind its hold multiplexer,
-# the buf_8 on ren, three buf_4 clock drivers, two buf_4 select drivers for the
-# data latches, three buf_2 reset drivers, no flip-flop and no generic cell.
+# the buf_8 on ren, a buf_4 and two or2 clock drivers, two buf_4 select
+# drivers for the data latches, three buf_2 reset drivers, no flip-flop and
+# no generic cell.
 check -assert
 select -assert-none {t:$*}
 select -assert-count 22 t:sg13g2_dl*
@@ -32,7 +33,8 @@ select -assert-count 22 t:sg13g2_mux2_1
 select -assert-count 0 t:sg13g2_df*
 select -assert-count 0 t:sg13g2_lgcp_1
 select -assert-count 1 t:sg13g2_buf_8
-select -assert-count 5 t:sg13g2_buf_4
+select -assert-count 3 t:sg13g2_buf_4
+select -assert-count 2 t:sg13g2_or2_2
 select -assert-count 3 t:sg13g2_buf_2
 stat -liberty $liberty
 

@@ -3,7 +3,9 @@ set results $::env(CTRL_RESULTS)
 
 read_db $results/6_final.odb
 read_liberty $::env(CTRL_LIBERTY)
-read_sdc $results/6_final.sdc
+# The project's SDC rather than the flow's copy, which drops
+# set_disable_inferred_clock_gating.
+read_sdc [file join [file dirname [info script]] dav8t_ctrl.sdc]
 read_spef $results/6_final.spef
 set_propagated_clock [all_clocks]
 set_timing_derate -early 0.95
@@ -14,7 +16,8 @@ set masters {
   {\.latch_cell$|^(enable|write)_cell$} sg13g2_dllrq_1
   {\.hold_cell$|^(enable|write)_hold$} sg13g2_mux2_1
   {^read_driver$} sg13g2_buf_8
-  {^clock_(control|data_low|data_high)_driver$} sg13g2_buf_4
+  {^clock_control_driver$} sg13g2_buf_4
+  {^clock_data_(low|high)_driver$} sg13g2_or2_2
   {^reset_(address|data_low|data_high)_driver$} sg13g2_buf_2
   {^data_select_(low|high)_driver$} sg13g2_buf_4
 }

@@ -53,15 +53,19 @@ module dav8t_ctrl (
 
 `ifdef SYNTHESIS
   // CLOCK DRIVERS
-  // Three buf_4 drive the latches, eight at most each, as Liberty's fanout
-  // limit asks. The flow builds no clock tree of its own, because the tree's
+  // Three drivers take the latches, eight at most each, as Liberty's fanout
+  // limit asks. The data latches' drivers are OR gates with data_hold, so
+  // those latches see no clock edge in cycles that ask for no write, which
+  // saves most of the clock's power. The hold multiplexers keep the value
+  // too, so a data_hold that moves in the low phase only opens a latch onto
+  // the value that it holds. The flow builds no clock tree of its own, because the tree's
   // levels delayed the latches enough to need a hold buffer on every input.
   // The drivers are kept, or synthesis would merge them into one.
   logic [2:0] latch_clock;
 
   (* keep *) sg13g2_buf_4 clock_control_driver   (.A(CLK), .X(latch_clock[0]));
-  (* keep *) sg13g2_buf_4 clock_data_low_driver  (.A(CLK), .X(latch_clock[1]));
-  (* keep *) sg13g2_buf_4 clock_data_high_driver (.A(CLK), .X(latch_clock[2]));
+  (* keep *) sg13g2_or2_2 clock_data_low_driver  (.A(CLK), .B(data_hold), .X(latch_clock[1]));
+  (* keep *) sg13g2_or2_2 clock_data_high_driver (.A(CLK), .B(data_hold), .X(latch_clock[2]));
 
   // The multiplexer that keeps the old value is placed by hand with its latch,
   // because synthesis would fold it into the latch enable and put a gate
