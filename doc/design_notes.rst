@@ -204,7 +204,23 @@ tree builder runs and the SDC is read again after it, so the flow builds no
 tree. Hold repair then adds one delay cell, on RST_N.
 
 The netlist from write_cdl carries no wire, so ``make ctrl`` now adds each
-routed net's capacitance from the flow's SPEF (339 fF over 107 nets).
+routed net's capacitance from the flow's SPEF (364 fF over 107 nets).
+
+Power over its limit
+--------------------
+
+With the hand-placed clock drivers, the routed wire and the reset gates on A
+and D, power at tt was 307.9 uW against the limit of 300 (``power`` at tt,
+2026-12-24). The clock drivers now charge the latches' gates from the macro
+supply, where the bench's clock buffer charged them before. The controller
+alone (``controller_power`` at tt, a run by hand) took 146.5 uW, 73.9 uW of it
+with EN low, so the clock was half of it, and the routed wire 10.6 uW. The two
+drivers of the sixteen data latches are now OR gates of CLK and data_hold, so
+those latches see no clock edge in a cycle that asks for no write. The
+multiplexer ahead of each latch still holds its value, so data_hold moving in
+the low phase only opens a latch onto the value that it holds, and the SDC
+disables the gating check that the timer infers there. The controller then
+took 125.2 uW, and the macro 285.0 uW at tt.
 
 Port buffers
 ------------

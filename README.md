@@ -9,17 +9,17 @@ It uses sg13_lv MOS only and runs from 1.08 to 1.32 V over -40 to 85 C.
 ```
             A[3:0] EN WE RST_N        D[15:0]
                  |                        |
- CLK ---->  dav8t_ctrl (SystemVerilog, kit cells)  <---- REN_FAR WEN_FAR
-                 | addr[3:0] ren wen      | wdata[15:0]          ^
-                 v                        v                      |
-   +------------------+     +----------------------------+       |
-   | dav8t_decoder    |-----| far ends of ren and wen    |-------+
+ CLK ---->  dav8t_ctrl (SystemVerilog, routed on kit cells)  <---- REN_FAR WEN_FAR
+                 | addr[3:0] ren wen      | wdata[15:0]                    ^
+                 v                        v                                |
+   +------------------+     +----------------------------+                 |
+   | dav8t_decoder    |-----| far ends of ren and wen    |-----------------+
    | NAND predecode,  |     | dav8t_write_driver  x16    |
    | NOR + RWL driver |     | WBL = wdata, WBLB = !wdata |
    | NOR + WWL driver |     +-------------+--------------+
    +--------+---------+                   | WBL WBLB
             | RWL[15:0]     +-------------v--------------+
-            | WWL[15:0] --->| dav8t_array                |
+            | WWL[15:0] --->| dav8t_array (drawn)        |
             +-------------->| 16 columns of dav8t_bitcell|
                             +-------------+--------------+
         ren --> dav8t_precharge --------->| RBL[15:0]
