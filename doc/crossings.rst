@@ -26,6 +26,11 @@ gave no figure in this run. With the repaired deck it reads 144 of 144 bits
 at ss in the sign-off run, which covers the same point, because the ss corner
 is the slow and cold crossing.
 
+The controller changed after this run (its routed netlist with hand-placed
+clock drivers, gated data-latch clocks and reset gates on A and D). Only
+``edge_race`` holds the controller, and it was not run again at the
+crossings. The other benches hold no controller.
+
 Results
 -------
 
