@@ -118,18 +118,26 @@ make check
 `make all` installs the Python packages of `requirements.txt` (numpy, scipy,
 pytest, matplotlib and klayout), types out the array netlists, runs the
 controller through the stock OpenROAD flow and writes its routed netlist,
-writes the bench stimuli and draws the array into
-`build/layout/dav8t_array.gds`. On a fresh clone it took 77 s of wall time
-and 117 s of CPU time on 3 cores, nearly all of it in the flow. `make check` runs the Python tests, the
-project's own rule script on the drawn array, and the whole sign-off of the
+adds the routed wire capacitance from the flow's SPEF, writes the bench
+stimuli and draws the array into `build/layout/dav8t_array.gds`. On a fresh
+clone of the flow's first version it took 77 s of wall time and 117 s of CPU
+time on 3 cores, nearly all of it in the flow. `make check` runs the Python
+tests, the project's own rule script on the drawn array, and the whole sign-off of the
 array's configuration and then of the macro. The Python tests alone run with
 `make test`. While designing, one bench at one corner runs with
 `signoff sim signoff/dav8t.toml BENCH --corner tt`.
 
 Longer runs outside CI are make targets whose results are recorded in the
-docs, failures too: `make crossings` (each block's shortest bench at the
-crossings of the specification's ranges, in doc/crossings.rst) and
-`make clock-sweep` (the shortest low phase at ss, in the datasheet).
+docs, failures too:
+
+- `make crossings`: each block's shortest bench at the crossings of the
+  specification's ranges (doc/crossings.rst);
+- `make clock-sweep`: random reads and writes with each clock phase shortened
+  at ss, -40 C and at tt (the datasheet's clock table);
+- `make plots`: the runs behind the datasheet's curves, and the curves;
+- `make model-params` and `make model-records`: the model's parameters at tt
+  for the controller bench, and its long random and March records
+  (doc/model_records.rst).
 
 The machine needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, Yosys,
 OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Icarus Verilog, KLayout's Python module (in `$PYTHON_EXE` or from
@@ -156,10 +164,11 @@ first landing (schematic array) no longer holds and is removed.
 | spice/ | one subcircuit a block, and the macro top; the column and array are typed out by `spice/gen_array.py` |
 | bench/ | plain ngspice decks, one a bench |
 | rtl/ | the controller in SystemVerilog |
+| model/ | the real-number model of the macro, and its parameters at tt copied from the model bench |
 | tb/ | the controller's reset test and its self-checking bench around the model |
-| dav8t/ | Python measurement code run after the decks, and the stimulus writer |
+| dav8t/ | Python product code: measurements run after the decks, the model's parameter extraction, the stimulus writer, the SPEF annotation, the clock-sweep table and the plots |
 | tests/ | pytest tests, with the project's own inputs in tests/cases/ and the planted faults in tests/cases/faults/ |
 | layout/ | the script that draws the array, and the project's rule script for LU.b and wide-metal spacing |
 | flow/ | the controller's configuration for the stock OpenROAD flow, its constraints, hooks and timing script, the script that writes its routed netlist, and its own synthesis for the gate-level reset test |
 | signoff/ | the macro's configuration, the array's analog configuration, the locked limits and the pending list |
-| doc/ | datasheet, design notes, design review, crossings and the layout pictures |
+| doc/ | datasheet, design notes, design review, crossings, model records and the curves |
