@@ -10,13 +10,21 @@ The bitcell is the decoupled-read 8T cell. A two-transistor read buffer, gated
 by the storage node and by the read wordline, pulls a single-ended read
 bitline low, so a read never loads the storage nodes and the read SNM equals
 the hold SNM. Each read bitline carries 16 cells and is sensed by a skewed
-inverter with a conditional keeper and a transparent output latch.
+inverter with a conditional keeper and a transparent output latch. An access
+controller in SystemVerilog, placed and routed by the kit's stock OpenROAD
+flow, latches the inputs in the low phase of the clock and opens one wordline
+in the high phase.
 
 The bitcell array is drawn and extracted (capacitance only), and every bench
 that holds the array simulates the extracted array with each column's
-neighbours. The periphery and the controller are simulated from their
-schematics and synthesised netlist, with estimated wire loads between the
-blocks. Each figure names the run that made it.
+neighbours. The decoder, precharge, sense and write drivers are simulated from
+their schematics with estimated wire loads between the blocks, and the
+controller from its routed netlist with the routed wire capacitance. Each
+figure names the run that made it and says whether it comes from the model,
+the schematic or the extracted array.
+
+The design has no feedback amplifier and no self-biased block, so no
+stability or start-up figure applies.
 
 Ports
 -----
@@ -49,7 +57,8 @@ Ports
        until the next read's rising edge.
    * - RST_N
      - input
-     - Asynchronous reset of the access enables, active low.
+     - Reset, active low. It clears the access enable at once and the
+       address and write data in the next low phase.
    * - VDD, VSS
      - supply
      - One supply for array, periphery and controller.
@@ -67,18 +76,27 @@ wordline closes, the output latch holds Q and the precharge turns on again.
 
 The latches for A, EN and WE take a new value only after ``ren`` and ``wen``
 have fallen at the far end of the decoder, so that no other row's wordline can
-open while the address moves. Reset clears the enable latches only, so a reset
-during a write closes the wordline without moving the address, and the word
-being written is left undefined.
-
-Q falls to 0 when the output latch opens at a read's rising edge and rises
-again when a 1 is read. Q is therefore valid only from the access time on.
+open while the address moves. Q falls to 0 when the output latch opens at a
+read's rising edge and rises again when a 1 is read, so Q is valid only from
+the access time on.
 
 The write data latches follow D while CLK is low, but only when EN and WE at
-the pins ask for a write and both far-end returns have fallen. The write
-bitlines therefore move in the low phase ahead of a write, after the previous
-cycle's wordline has closed, and stay still through reads, where they shield
-the read bitlines. Reset clears the write data to 0.
+the pins ask for a write and both far-end returns have fallen. Their clock is
+held off in every other cycle. The write bitlines therefore move in the low
+phase ahead of a write, after the previous cycle's wordline has closed, and
+stay still through reads, where they shield the read bitlines.
+
+Reset
+-----
+
+RST_N low clears the access enable at once, so a reset during a write closes
+the write wordline without moving the address under it. While RST_N is low
+the address and write data latches take zeros in each low phase, once both
+far-end returns have fallen, whatever A and D carry. CLK must therefore run
+for at least one low phase while RST_N is low. The word being written when
+reset falls is undefined. In the model every bit of it keeps its old or takes
+its new value, but a cut write wordline was not simulated on the transistors.
+The release of RST_N has the setup and hold of EN.
 
 Timing
 ------
@@ -95,37 +113,73 @@ rising edge of CLK.
      - Run
    * - Setup of A and D
      - 0.6 ns
-     - ``edge_race``, inputs launched 0.6 ns before the edge
-   * - Setup of EN and WE
+     - ``edge_race``, inputs launched 0.6 ns before the edge;
+       ``controller_flow``
+   * - Setup of EN, WE and the release of RST_N
      - 1.2 ns
-     - ``edge_race``, EN and WE launched 1.2 ns before the edge
-   * - Hold of A, EN, WE and D
+     - ``edge_race``, EN and WE launched 1.2 ns before the edge;
+       ``controller_flow`` (RST_N by timing alone)
+   * - Hold of A, EN, WE, D and RST_N
      - 0.1 ns
-     - ``edge_race``, inputs launched 0.1 ns after the edge
-   * - Low phase of CLK, ss, 1.08 V, -40 C
-     - at least 2.5 ns
-     - ``make clock-sweep``, high phase 5 ns
+     - ``edge_race``, inputs launched 0.1 ns after the edge;
+       ``controller_flow`` (minimum input delay)
 
 EN and WE need the longer setup because they select the write data latches
-before the edge as well as the enables. The low phase must cover the closing
-wordline, its far-end return, the address latches and predecoder and, ahead
-of a write, the write data path. In the clock sweep of 2026-12-24 at ss,
-1.08 V, -40 C (40 random reads and writes with the high phase at 5 ns, the
-extracted array), low phases of 2.0 and 2.25 ns read back 174 and 253 of 304
-bits, and 2.5 and 3.0 ns read back all 304. The fastest clock and the minimum
-phases at tt are not measured yet.
+before the edge as well as the enables. The routed controller meets these
+figures at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+with a 5% derate, with a worst slack of 0.115 ns and no routing violation
+(``controller_flow`` in the CI run). The hold time is set below the clock to
+output of a kit flip-flop at the fast corner, so a processor's flip-flops can
+drive the pins directly: the kit's standard-cell Liberty at the fast corner
+(1.32 V, -40 C) gives ``sg13g2_dfrbpq_1`` at least 0.106 ns from clock to Q,
+at its sharpest clock and lightest load.
 
-The hold time is set below the clock to output of a kit flip-flop at the fast
-corner, so a processor's flip-flops can drive the pins directly: the kit's
-standard-cell Liberty at the fast corner (1.32 V, -40 C) gives
-``sg13g2_dfrbpq_1`` at least 0.106 ns from clock to Q, at its sharpest clock
-and lightest load. In ``edge_race`` the clock pin passes the same kit buffer
-as the inputs but drives the larger load, so the inputs reach their pins less
-than 0.1 ns after the clock.
+Clock phases
+~~~~~~~~~~~~
 
-Read access and its stages, for the slowest bit of a read of word 15 after
-word 0 (``access`` bench on the extracted array, from ``.ci/run`` at commit
-6195f44 on 2026-12-24):
+The low phase must cover the closing wordline, its far-end return, the address
+latches and predecoder and, ahead of a write, the write data path. The high
+phase must let the output latch catch a read and let a write wordline flip its
+cells. ``make clock-sweep`` runs 40 random reads and writes over eight words
+on the extracted array with one phase shortened and the other at 5 ns, and
+reads Q 0.5 ns before the next rising edge. Every point that it ran is below,
+failures and runs that gave no figure too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - High (ns)
+     - Low (ns)
+     - Bits right
+     - Result
+   * - tt, 1.2 V, 27 C
+     - 5
+     - 1.5
+     - 304 of 304
+     - pass
+   * - tt, 1.2 V, 27 C
+     - 5
+     - 1.25
+     - 174 of 304
+     - fail
+
+These two points ran on commit 1bcaefb with ``make clock-sweep`` on
+2026-12-24. The points at ss ran beside the CI run and stopped at signoff's
+20-minute limit with no figure, and the high-phase points and both phases
+together were not run, so the minimum high phase and the fastest clock at
+ss, -40 C and at tt are not measured, and ``signoff/pending`` lists them.
+An earlier sweep at ss, -40 C, before the controller was routed, read all
+bits with a low phase of 2.5 ns and failed at 2.25 ns. Until the sweep is
+run again, use the nominal 50% clock of 100 MHz or a low phase of at least
+1.5 ns at tt.
+
+Access
+~~~~~~
+
+Read access is taken from the rising edge of CLK at the pin to the last Q bit
+of a read of word 15 after word 0, the slowest word (``access`` bench on the
+extracted array, CI run of commit 1bcaefb).
 
 .. list-table::
    :header-rows: 1
@@ -137,34 +191,218 @@ word 0 (``access`` bench on the extracted array, from ``.ci/run`` at commit
      - ss, 85 C
      - sf, -40 C
    * - CLK to ``ren``
-     - 0.260
-     - 0.422
-     - 0.411
-     - 0.323
+     - 0.240
+     - 0.388
+     - 0.381
+     - 0.300
    * - ``ren`` to read wordline
-     - 0.211
-     - 0.335
-     - 0.335
-     - 0.262
+     - 0.210
+     - 0.336
+     - 0.338
+     - 0.263
    * - Read wordline to sense trip
      - 0.140
      - 0.245
-     - 0.230
+     - 0.232
      - 0.193
    * - Sense trip to Q
-     - 0.135
+     - 0.133
      - 0.235
-     - 0.225
-     - 0.186
+     - 0.221
+     - 0.188
    * - Access, CLK to Q
-     - 0.745
-     - 1.238
-     - 1.200
-     - 0.964
+     - 0.724
+     - 1.204
+     - 1.172
+     - 0.944
+
+The access bench runs at the corners that the specification names for read
+access (ss at both temperatures, tt) and at sf for the read-0 margin. It was
+not run at ff or at other supplies, so no curve of access against supply and
+temperature is drawn yet.
 
 The specification allows 3 ns at ss and 1.08 V at both temperatures, and
 2 ns at tt as a stretch. Under mismatch (10 samples of ``read_path`` at ss)
 ``ren`` to Q is at most 0.845 ns against the project's 1.15 ns.
+
+Results
+-------
+
+Every row of the specification and the project's own rows, from ``.ci/run``
+on a clean clone of commit 1bcaefb on 2026-12-24 (``signoff run`` of both
+configurations). Every row was met. That run ended SIGNOFF FAIL only because
+a planted fault's entry named a goal as its catch, which signoff does not
+accept, and the entry was then taken out (see ``signoff/pending``). The
+circuits were not changed after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 14 44
+
+   * - Row
+     - Limit
+     - dav8t
+     - Run, corner, source
+   * - function_typical, function_corners
+     - 512 bits right
+     - 512
+     - ``macro_rw``, every corner, extracted array
+   * - read_access
+     - at most 3 ns
+     - 1.204 ns
+     - ``access``, ss 1.08 V -40 C, extracted array (1.172 ns at 85 C)
+   * - access_typical (stretch)
+     - at most 2 ns
+     - 0.724 ns
+     - ``access``, tt, extracted array
+   * - read_snm
+     - at least 150 mV
+     - 371 mV
+     - ``bitcell``, ff 1.08 V, schematic cell, mean less 3 sigma of 50
+   * - write_margin
+     - at least 100 mV
+     - 203 mV
+     - ``bitcell``, sf 1.08 V, schematic cell, smaller side, mean less 3
+       sigma of 50
+   * - hold_snm_standby (stretch)
+     - at least 0 mV
+     - 240 mV
+     - ``bitcell``, fs 0.7 V, schematic cell, mean less 3 sigma of 50
+   * - read_current_ratio
+     - at least 30
+     - 7288
+     - ``ion_ioff``, ff 85 C 1.08 V, schematic column
+   * - standby_leakage
+     - at most 1.5 nA a bit
+     - 1.212 nA
+     - ``standby``, ff 1.2 V 27 C, extracted array and routed controller
+   * - average_power
+     - at most 300 uW
+     - 285.0 uW
+     - ``power``, tt, extracted array and routed controller
+   * - model_access (stretch)
+     - none
+     - 0.708 ns
+     - ``model``, tt, the model with parameters from block runs
+   * - model_access_error (goal)
+     - at most 15%
+     - 2.2%
+     - model against ``access`` at tt
+   * - controller_bench
+     - no failed check
+     - 0
+     - ``controller``, RTL and gate netlist around the model
+   * - controller_reset
+     - no unknown output
+     - 0
+     - ``controller``, reset tests and bench, RTL and gate netlist
+   * - controller_slack
+     - at least 0 ns
+     - 0.115 ns
+     - ``controller_flow``, slow and fast Liberty, 5% derate, routed
+   * - controller_route
+     - no violation
+     - 0
+     - ``controller_flow``, routed controller
+   * - keeper_hold (own)
+     - no read-0 error
+     - 0
+     - ``keeper_hold``, ff and fs, 1.08 and 1.32 V, 85 C, extracted array
+   * - stray_wordline (own)
+     - at most 100 mV
+     - 67.0 mV
+     - ``edge_race``, ff, extracted array
+   * - edge_race_data (own)
+     - 144 bits right
+     - 144
+     - ``edge_race``, every corner, extracted array
+   * - write_data_lead (own)
+     - at least 0.2 ns
+     - 0.313 ns
+     - ``edge_race``, sf, extracted array
+   * - write_passing_cells (own)
+     - no cell
+     - 0
+     - ``edge_race``, every corner, extracted array
+   * - read0_margin (own)
+     - at least 100 mV
+     - 461 mV
+     - ``access``, sf 1.08 V -40 C, extracted array
+   * - read_access_mismatch (own)
+     - at most 1.15 ns
+     - 0.845 ns
+     - ``read_path``, ss -40 and 85 C, extracted array, 10 samples
+   * - standby_controller (own)
+     - at most 0.5 nA a bit
+     - 0.454 nA
+     - ``standby_controller``, ff 1.2 V 27 C, routed controller
+   * - rbl_fall (array)
+     - at most 0.25 ns
+     - 0.217 ns
+     - ``array_rbl``, ss, extracted array (``dav8t_array`` configuration)
+
+Area
+----
+
+The bitcell is 4.23 by 1.18 um (4.99 um2). The array with a tie row at top and
+bottom is 68.44 by 21.88 um, 1497.5 um2, or 5.85 um2 a bit, drawn under the
+kit's ordinary logic rules. It passes the kit's DRC with no error and matches
+its schematic in LVS (``signoff run signoff/dav8t_array.toml``, SIGNOFF PASS
+in the CI run). The periphery is not drawn.
+
+Curves
+------
+
+.. image:: butterfly.png
+
+Read (solid) and hold (dotted) butterfly curves of one cell at tt, 1.08 V,
+mismatch sample 1 (``bitcell`` bench, schematic cell, CI run of 1bcaefb).
+They lie on each other, because the read port does not touch the storage
+nodes.
+
+.. image:: bitcell_mismatch.png
+
+Read SNM and write margin of 50 mismatch samples at each corner, 1.08 V
+(``bitcell`` bench, schematic cell, CI run of 1bcaefb). The dashed lines are
+the specification's limits.
+
+.. image:: read_access.png
+
+A read of word 15 after word 0 at tt (``access`` bench, extracted array, CI
+run of 1bcaefb): ``ren`` follows the clock, the read wordline opens, bit 0's
+read bitline falls and Q rises.
+
+.. image:: array_layout.png
+
+The drawn array (``make doc-layout``). The bitcell alone is in
+``bitcell_layout.png``.
+
+Read access against supply and temperature and standby leakage against
+temperature are not drawn: ``make plots`` makes their runs and curves, and it
+was not run to its end on the final design (its runs beside the CI run
+stopped at signoff's time limits).
+
+Model
+-----
+
+``model/dav8t.sv`` is a real-number SystemVerilog model of the macro with the
+ports above. It wraps the controller by name, so it runs with the RTL or with
+the gate netlist and the kit's Verilog, and it models the rest as delays and
+one equation. Each enable and wordline is an inertial delay with its own rise
+and fall. A read bitline falls from VDD to the sense trip point in
+C_RBL (VDD - V_trip) / I_read, where C_RBL is the devices' capacitance plus
+the column's wire from the extracted array, and Q is unknown from a read's
+rising edge until it is valid. The energy of each clock, read and write and
+the standby current add up in ``energy_pj``.
+
+The ``model`` bench takes the parameters from three short decks at the corner
+of the run (the controller's routed netlist with its loads, the decoder with
+the extracted array, and a column of schematic cells with one sense), writes
+them to a parameter file, runs the model in Icarus on the access bench's
+sequence and prints the slowest read as ``model.access_ns``. The parameters
+at tt are copied to ``model/tt/dav8t_params.svh`` by ``make model-params``
+for the controller bench and the records. ``doc/model_records.rst`` gives the
+stage-by-stage agreement and the long records run on the model.
 
 Changes from the subthreshold original
 --------------------------------------
@@ -184,20 +422,3 @@ supply, so:
 - Sensing is one skewed inverter on a full-swing bitline. There is no
   sense-amplifier redundancy, because the swing is a large share of VDD.
 - The decoder is static and the wordlines are timed by the clock phases.
-
-Figures
--------
-
-The figures and the runs that made them are listed in the README's results
-table, which is written from the sign-off run of 2026-12-24.
-
-.. image:: butterfly.png
-
-Read (solid) and hold (dotted) butterfly curves of one cell at tt, 1.08 V,
-mismatch sample 1 (``bitcell`` bench). They lie on each other, because the
-read port does not touch the storage nodes.
-
-.. image:: read_access.png
-
-A read of word 15 after word 0 at tt (``access`` bench): ``ren`` follows the
-clock, the read wordline opens, bit 0's read bitline falls and Q rises.

@@ -32,9 +32,10 @@ model's own simulation.
 Agreement with the transistors
 ------------------------------
 
-Model figures are from ``signoff sim signoff/dav8t.toml model`` at tt (commit
-324946f) and at ss (the same bench code, before the records commit). Transistor
-figures are the ``access`` bench on the extracted array in the last CI run.
+Model figures are from the ``model`` bench at tt in the CI run of commit
+1bcaefb and at ss from ``signoff sim signoff/dav8t.toml model --corner ss`` at
+the same circuits. Transistor figures are the ``access`` bench on the
+extracted array in the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -45,15 +46,15 @@ figures are the ``access`` bench on the extracted array in the last CI run.
      - Model ss
      - Transistors ss
    * - CLK to ``ren``
-     - 0.260 ns
-     - 0.260 ns
-     - 0.424 ns
-     - 0.422 ns
+     - 0.240 ns
+     - 0.240 ns
+     - 0.389 ns
+     - 0.388 ns
    * - ``ren`` to RWL
      - 0.209 ns
-     - 0.211 ns
+     - 0.210 ns
      - 0.330 ns
-     - 0.335 ns
+     - 0.336 ns
    * - RWL to the trip point
      - 0.117 ns
      - 0.140 ns
@@ -61,21 +62,22 @@ figures are the ``access`` bench on the extracted array in the last CI run.
      - 0.245 ns
    * - Trip point to Q
      - 0.142 ns
-     - 0.135 ns
+     - 0.133 ns
      - 0.258 ns
      - 0.235 ns
    * - Read access
-     - 0.728 ns
-     - 0.745 ns
-     - 1.209 ns
-     - 1.238 ns
+     - 0.708 ns
+     - 0.724 ns
+     - 1.174 ns
+     - 1.204 ns
 
-The model reads 2.3% fast at both corners, inside the specification's 15%.
-The bitline stage carries most of the error, because the equation starts the
-full read current at the wordline's 50% point while the real wordline rises
-over about 0.1 ns. The column deck's own transistor read of the same bitline
-(``rbl_fall_check_ns``) agrees with the equation within 5 ps at tt and 15 ps
-at ss, so the difference is in the wordline edge, not in C or I.
+The model reads 2.2% fast at tt (the goal model_access_error, limit 15%) and
+2.5% fast at ss. The bitline stage carries most of the error, because the
+equation starts the full read current at the wordline's 50% point while the
+real wordline rises over about 0.1 ns. The column deck's own transistor read
+of the same bitline (``rbl_fall_check_ns``) agrees with the equation within
+5 ps at tt and 15 ps at ss in the first runs of the bench, so the difference
+is in the wordline edge, not in C or I.
 
 Records
 -------
@@ -91,7 +93,7 @@ falling edge and before the next rising edge, and an unknown bit fails.
   checkerboards written to every word and read back.
 - ``power``: the ``power`` bench's sequence, for the model's average power.
 
-Run of commit fa99da7, with the parameters of the tt bench above:
+Run of commit 26f7cfd, with the parameters in ``model/tt/dav8t_params.svh``:
 
 .. list-table::
    :header-rows: 1
@@ -105,17 +107,17 @@ Run of commit fa99da7, with the parameters of the tt bench above:
      - 100019
      - 44849
      - 0
-     - 306.4 uW
+     - 327.5 uW
    * - march
      - 227
      - 112
      - 0
-     - 332.4 uW
+     - 357.0 uW
    * - power
      - 51
      - 16
      - 0
-     - 322.0 uW
+     - 355.9 uW
 
 Both controller views gave the same lines. The whole target took 24 s.
 
@@ -124,11 +126,11 @@ Limits
 
 - The read energy is taken at a word of all ones and the write energy at a
   write that flips every bit, so the model's power is an upper bound. On the
-  power bench's sequence it gives 322 uW where the transistors give
-  267.9 uW, 20% high, and it is not used against the power row.
+  power bench's sequence it gives 355.9 uW where the transistors give
+  285.0 uW, 25% high, and it is not used against the power row.
 - The standby current is taken from each deck's operating point, with the
   controller in reset. After activity the controller's current in a
   transient decays slowly, from about 58 to 41 nA over 14 ns at tt, so the
-  model's 35 nA at tt may be low.
+  model's 38.7 nA at tt may be low.
 - Every row opens after the slowest of the two rows that the array deck
   reads, and every write is complete once its wordline opens.
