@@ -6,19 +6,28 @@ dav8t pin_load: gate charge of the block inputs that the controller outputs driv
 .param vdd=1.2
 
 * SUPPLIES
+* The drivers have their own supply.
 vdd vdd 0 {vdd}
+vtb vtb 0 {vdd}
 vlo lo 0 0
 
-* PIN RAMPS
-* Each pin swings through a full rise and fall from an ideal source, with the
-* block's other inputs still and its outputs free, so that the Miller charge
-* of the input stage is counted.
-vren_dec in_ren_dec 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)
-vren_pre in_ren_pre 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)
-vren_sen in_ren_sen 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)
-vwen     in_wen     0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)
-vaddr    in_addr    0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)
-vwdata   in_wdata   0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)
+* PIN DRIVERS
+* Each pin swings through a full rise and fall from a kit buffer, through a
+* 0 V source that measures its current, with the block's other inputs still,
+* so that the Miller charge of the input stage is counted.
+vramp ramp 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)
+xbren_dec out_ren_dec ramp vtb 0 sg13g2_buf_4
+xbren_pre out_ren_pre ramp vtb 0 sg13g2_buf_4
+xbren_sen out_ren_sen ramp vtb 0 sg13g2_buf_4
+xbwen     out_wen     ramp vtb 0 sg13g2_buf_4
+xbaddr    out_addr    ramp vtb 0 sg13g2_buf_4
+xbwdata   out_wdata   ramp vtb 0 sg13g2_buf_4
+vren_dec in_ren_dec out_ren_dec 0
+vren_pre in_ren_pre out_ren_pre 0
+vren_sen in_ren_sen out_ren_sen 0
+vwen     in_wen     out_wen     0
+vaddr    in_addr    out_addr    0
+vwdata   in_wdata   out_wdata   0
 
 * BLOCKS
 * Address 0 is selected, so ren and wen each open a wordline.

@@ -33,6 +33,31 @@ xctrl a a a a clk d d d d d d d d d d d d d d d d
 + wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9
 + wen vdd 0 dav8t_ctrl
 
+* OUTPUT LOADS
+* The flow's output loads, gate charge of the blocks and wire
+cren ren 0 35f
+cwen wen 0 10f
+caddr0 addr0 0 7f
+caddr1 addr1 0 7f
+caddr2 addr2 0 7f
+caddr3 addr3 0 7f
+cwdata0 wdata0 0 6.5f
+cwdata1 wdata1 0 6.5f
+cwdata2 wdata2 0 6.5f
+cwdata3 wdata3 0 6.5f
+cwdata4 wdata4 0 6.5f
+cwdata5 wdata5 0 6.5f
+cwdata6 wdata6 0 6.5f
+cwdata7 wdata7 0 6.5f
+cwdata8 wdata8 0 6.5f
+cwdata9 wdata9 0 6.5f
+cwdata10 wdata10 0 6.5f
+cwdata11 wdata11 0 6.5f
+cwdata12 wdata12 0 6.5f
+cwdata13 wdata13 0 6.5f
+cwdata14 wdata14 0 6.5f
+cwdata15 wdata15 0 6.5f
+
 .tran 1n 350n 0 5n
 .save i(vdd)
 

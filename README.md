@@ -138,10 +138,60 @@ Debian tools and then runs the same two commands.
 The whole of `.ci/run` on a clean clone of commit 1bcaefb with an empty HOME
 took 50.8 minutes of wall time and 319.8 minutes of user CPU time on 8 cores
 on 2026-12-24, part of it beside other runs on the same machine. This is over
-the plan's 200 core-minutes and CI's aim of 30 minutes: with the extracted
-array each `macro_rw` run takes over 26 CPU minutes, and on a 2-core machine
-the run would not end inside CI's 120 minutes. `signoff/pending` lists it.
-The CPU time of each bench was not measured one bench at a time.
+the plan's 200 core-minutes and CI's aim of 30 minutes, and on a 2-core
+machine the run would not end inside CI's 120 minutes. `signoff/pending`
+lists it.
+
+The time of each run, from its deck being written to its log's last line, in
+that CI run with up to 8 runs at once:
+
+| Bench | Runs | Minutes, all runs | Longest run |
+|---|---|---|---|
+| macro_rw | 5 | 154.1 | 32.7 |
+| edge_race | 5 | 71.6 | 15.6 |
+| keeper_hold | 4 | 49.5 | 13.6 |
+| access | 4 | 29.0 | 8.3 |
+| power | 1 | 24.4 | 24.4 |
+| read_path | 20 | 21.9 | 1.6 |
+| standby | 1 | 14.7 | 14.7 |
+| bitcell | 500 | 4.3 | under 0.1 |
+
+The whole-macro decks hold about 3,300 PSP devices: 2,230 in the macro's
+blocks and extracted array, 910 in the routed controller's kit cells, and the
+bench's buffers and loads. In the runs below, 83% of the time went into
+loading the matrix, that is, evaluating the devices at each Newton iteration
+(about 23 ms an iteration). Three changes of
+step control were tried on the first 160 ns of `macro_rw` at tt, one run at
+a time by hand on 2026-12-25 (4.6 minutes as it stands): tmax of 1 ns instead
+of 250 ps saved 9%, trtol=10 saved 10%, the trapezoidal method saved 6%, and
+tmax and trtol together saved 9%. None comes near the factor of 1.6 that the
+budget needs, so none was taken. The runs of the specification's own rows
+(`macro_rw` at five corners, `power`, `access` at ss and tt, `standby`,
+`bitcell`, the model and the flow) already take about 225 CPU minutes, so
+with the whole array in transistors the budget is out of reach, and the row
+stays unmet in `signoff/pending` with its best figure.
+
+## Planted faults
+
+Each is a patch in tests/cases/faults/ that signoff applies to a copy of the
+project. Its first lines say that it is a deliberate test bug.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| read_gate_on_qb | the bitcell's read buffer gated by qb instead of q | read_current_ratio (ion_ioff) |
+| wordline_driver_narrow | each wordline driver's PMOS at 0.32 um for 3.20 um; the model's access at tt moves from 0.708 to 0.986 ns | read_access_mismatch (read_path at ss) |
+| data_latch_ignores_returns | the controller's data latches ignore the far-end returns | controller_bench |
+| one_tie_row | the array's tie row drawn at the bottom only | the project's rule script (LU.b), in the array's configuration |
+| read_access_long | the bitcell schematic's read access device at l=1.3 um | LVS, in the array's configuration |
+
+read_access_long is also a listed miss at the macro level. It moved the
+model's access at tt from 0.728 to 0.929 ns in a run by hand on an earlier
+controller netlist, while every row of the macro, which simulates the drawn
+array, stays where it was. Only the goal on the model's agreement moves, and
+signoff takes no goal as a fault's catch. The wordline-driver fault moved the
+model's access in a `signoff sim` run of the model bench at tt on a patched
+copy on 2026-12-25, and gave 1.744 ns from `ren` to the last Q in one
+`read_path` run without mismatch at ss, -40 C.
 
 ## Layout of the repository
 
