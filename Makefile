@@ -42,7 +42,7 @@ doc-layout: build/layout/dav8t_array.gds
 	$(KLAYOUT_PYTHON) layout/draw_array.py $< --png doc
 
 # STIMULUS
-STIMULI = macro_rw power access standby keeper_hold edge_race
+STIMULI = macro_rw power access standby keeper_hold edge_race reset_write
 
 stimulus: $(STIMULI:%=build/stim/%.inc)
 
@@ -136,10 +136,10 @@ controller:
 # into each run's deck as the run starts, so the next point's stimulus is
 # written only once the deck is there. Each point keeps its own folder and
 # log under build/sweep/, and dav8t.sweep tabulates every log, failures and
-# runs without a figure too. About 10 CPU minutes a point at ss and 6 at tt;
+# runs without a figure too. About 13 CPU minutes a point at ss and 8 at tt;
 # outside CI.
-SWEEP_POINTS ?= ss:5:2.25 ss:5:2.5 ss:5:2.75 ss:0.75:5 ss:1:5 ss:1.25:5 \
-	tt:5:1.25 tt:5:1.5 tt:5:1.75 tt:0.5:5 tt:0.75:5 tt:1:5
+SWEEP_POINTS ?= ss:5:2.25 ss:5:2.5 ss:5:2.75 ss:0.75:5 ss:1:5 ss:1.25:5 ss:1:2.5 \
+	tt:5:1.25 tt:5:1.5 tt:5:1.75 tt:0.25:5 tt:0.375:5 tt:0.5:5 tt:0.75:5 tt:1:5 tt:0.5:1.5
 SWEEP_CORES ?= 2
 
 clock-sweep: SHELL := /bin/bash
@@ -159,10 +159,11 @@ clock-sweep: all
 	$(PYTHON) -m dav8t.sweep build/sweep | tee build/sweep/summary.rst
 
 # DATASHEET CURVES
-# Read access against supply at tt and against temperature at tt and ss,
-# standby leakage against temperature at ff, and the bitcell's read SNM and
-# write margin over 50 mismatch samples at every corner, each run kept under
-# build/plots/. About 110 CPU minutes, 30 minutes on 8 cores; outside CI.
+# Read access against supply at tt and against temperature at tt and ss, and
+# at ff and fs for the datasheet's access table, standby leakage against
+# temperature at ff, and the bitcell's read SNM and write margin over 50
+# mismatch samples at every corner, each run kept under build/plots/. About
+# 125 CPU minutes, 35 minutes on 7 cores; outside CI.
 # PLOT_NOTE names the commit in the titles.
 PLOT_NOTE ?= commit $(shell git rev-parse --short HEAD 2>/dev/null)
 
@@ -170,13 +171,15 @@ plots: all
 	rm -rf build/plots
 	mkdir -p build/plots
 	signoff sim signoff/dav8t.toml access --corner tt --at vdd=1.08,1.2,1.32 \
-	  --out build/plots/access/tt_vdd -j 2 > build/plots/access_tt_vdd.log 2>&1 & \
+	  --out build/plots/access/tt_vdd -j 1 > build/plots/access_tt_vdd.log 2>&1 & \
 	signoff sim signoff/dav8t.toml access --corner tt --at temp=-40,85 \
-	  --out build/plots/access/tt_temp -j 2 > build/plots/access_tt_temp.log 2>&1 & \
+	  --out build/plots/access/tt_temp -j 1 > build/plots/access_tt_temp.log 2>&1 & \
 	signoff sim signoff/dav8t.toml access --corner ss --at temp=-40,27,85 \
-	  --out build/plots/access/ss_temp -j 2 > build/plots/access_ss_temp.log 2>&1 & \
+	  --out build/plots/access/ss_temp -j 1 > build/plots/access_ss_temp.log 2>&1 & \
+	signoff sim signoff/dav8t.toml access --corner ff,fs \
+	  --out build/plots/access/fast -j 1 > build/plots/access_fast.log 2>&1 & \
 	signoff sim signoff/dav8t.toml standby --corner ff --at vdd=1.2 --at temp=-40,27,85 \
-	  --out build/plots/standby/ff -j 1 > build/plots/standby_ff.log 2>&1 & \
+	  --out build/plots/standby/ff -j 2 > build/plots/standby_ff.log 2>&1 & \
 	signoff sim signoff/dav8t.toml bitcell --corner tt,ss,ff,sf,fs --at vdd=1.08 --samples 50 \
 	  --out build/plots/bitcell/all -j 1 > build/plots/bitcell.log 2>&1 & \
 	wait

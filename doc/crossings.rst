@@ -28,8 +28,11 @@ is the slow and cold crossing.
 
 The controller changed after this run (its routed netlist with hand-placed
 clock drivers, gated data-latch clocks and reset gates on A and D). Only
-``edge_race`` holds the controller, and it was not run again at the
-crossings. The other benches hold no controller.
+``edge_race`` holds the controller, so it alone was run again at the three
+fast crossings on 2026-12-25, at the circuits of commit 7fdb537, with the
+same command lines as ``make crossings``. Its ss figures are from the CI run
+of commit 1bcaefb, which has the same controller. The other benches hold no
+controller and were not run again.
 
 Results
 -------
@@ -79,11 +82,12 @@ Results
      - not run (the array's configuration has no fs corner)
      - 0.087
    * - ``edge_race``: bits right, data lead (ns), stray wordline (mV), passing cells
-     - no figure in this run (timestep failure), see above
-     - 144, 0.532, 49.6, 0
-     - 144, 0.533, 38.7, 0
-     - 144, 0.556, 60.5, 0
+     - 144, 0.345, 36.1, 0 (CI run of 1bcaefb)
+     - 144, 0.360, 52.8, 0
+     - 144, 0.327, 39.4, 0
+     - 144, 0.433, 61.0, 0
 
-Every row that these benches carry was met at every crossing that gave a
-figure. No block stopped working, so no new row was added. The one failure
-was the simulator's, at ss in ``edge_race``, and is repaired in the deck.
+Every row that these benches carry was met at every crossing. No block
+stopped working, so no new row was added. The one failure was the
+simulator's, at ss in ``edge_race`` in the first run, and is repaired in the
+deck.

@@ -94,9 +94,19 @@ the write wordline without moving the address under it. While RST_N is low
 the address and write data latches take zeros in each low phase, once both
 far-end returns have fallen, whatever A and D carry. CLK must therefore run
 for at least one low phase while RST_N is low. The word being written when
-reset falls is undefined. In the model every bit of it keeps its old or takes
-its new value, but a cut write wordline was not simulated on the transistors.
-The release of RST_N has the setup and hold of EN.
+reset falls is undefined. The release of RST_N has the setup and hold of EN.
+
+The ``reset_write`` bench lets RST_N fall 0.3 and 0.05 ns before the edge
+of a write of word 5 and 0.1, 0.3, 1.0 and 2.5 ns after it, and reads three
+other words and a rewritten word 5 after each reset. In its runs at tt and at
+ss, -40 C, on 2026-12-25 (commit 7fdb537's circuits), every one of the 384
+bits read was right. The reset takes about 0.8 ns at tt and 1.1 ns at ss to
+close the write wordline, so the wordline stayed open for 0.3 to 3.5 ns and
+every cell of word 5 ended at a rail. Word 5 took its new data in every case
+but one: with RST_N falling 0.3 ns before the edge at tt it took zeros,
+because the reset had already cleared the write data latches but not yet
+the enable. The model gives old or new data for a cut write, so it does not
+show this case.
 
 Timing
 ------
@@ -141,9 +151,33 @@ The low phase must cover the closing wordline, its far-end return, the address
 latches and predecoder and, ahead of a write, the write data path. The high
 phase must let the output latch catch a read and let a write wordline flip its
 cells. ``make clock-sweep`` runs 40 random reads and writes over eight words
-on the extracted array with one phase shortened and the other at 5 ns, and
-reads Q 0.5 ns before the next rising edge. Every point that it ran is below,
-failures and runs that gave no figure too.
+on the extracted array with one phase shortened and the other at 5 ns, then
+both phases at their least passing values, and reads Q 0.5 ns before the next
+rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Minimum high phase
+     - Minimum low phase
+     - Fastest clock, both at their minimum
+   * - ss, 1.08 V, -40 C
+     - 1.0 ns
+     - 2.5 ns
+     - 286 MHz (3.5 ns)
+   * - tt, 1.2 V, 27 C
+     - 0.5 ns
+     - 1.5 ns
+     - 500 MHz (2 ns)
+
+Each minimum is the shortest passing point of a sweep in steps of 0.25 ns
+(0.125 ns for the high phase at tt), so the true limit lies between it and
+the next shorter point, which failed. The specification's 100 MHz has a
+5 ns phase against 1.0 and 2.5 ns at ss. Every point that the sweep ran is
+below, as ``python3 -m dav8t.sweep`` tabulates it, failures too. The points
+ran with ``make clock-sweep`` on 2026-12-25, at the circuits of commit
+7fdb537, two or three at a time beside other runs.
 
 .. list-table::
    :header-rows: 1
@@ -151,28 +185,112 @@ failures and runs that gave no figure too.
    * - Corner
      - High (ns)
      - Low (ns)
+     - Clock (MHz)
      - Bits right
      - Result
-   * - tt, 1.2 V, 27 C
+   * - ss
      - 5
-     - 1.5
+     - 2.75
+     - 129
      - 304 of 304
      - pass
-   * - tt, 1.2 V, 27 C
+   * - ss
+     - 5
+     - 2.5
+     - 133
+     - 304 of 304
+     - pass
+   * - ss
+     - 5
+     - 2.25
+     - 138
+     - 269 of 304
+     - fail
+   * - ss
+     - 1.25
+     - 5
+     - 160
+     - 304 of 304
+     - pass
+   * - ss
+     - 1
+     - 5
+     - 167
+     - 304 of 304
+     - pass
+   * - ss
+     - 1
+     - 2.5
+     - 286
+     - 304 of 304
+     - pass
+   * - ss
+     - 0.75
+     - 5
+     - 174
+     - 138 of 304
+     - fail
+   * - tt
+     - 5
+     - 1.75
+     - 148
+     - 304 of 304
+     - pass
+   * - tt
+     - 5
+     - 1.5
+     - 154
+     - 304 of 304
+     - pass
+   * - tt
      - 5
      - 1.25
+     - 160
      - 174 of 304
      - fail
+   * - tt
+     - 1
+     - 5
+     - 167
+     - 304 of 304
+     - pass
+   * - tt
+     - 0.75
+     - 5
+     - 174
+     - 304 of 304
+     - pass
+   * - tt
+     - 0.5
+     - 5
+     - 182
+     - 304 of 304
+     - pass
+   * - tt
+     - 0.5
+     - 1.5
+     - 500
+     - 304 of 304
+     - pass
+   * - tt
+     - 0.375
+     - 5
+     - 186
+     - 138 of 304
+     - fail
+   * - tt
+     - 0.25
+     - 5
+     - 190
+     - 138 of 304
+     - fail
 
-These two points ran on commit 1bcaefb with ``make clock-sweep`` on
-2026-12-24. The points at ss ran beside the CI run and stopped at signoff's
-20-minute limit with no figure, and the high-phase points and both phases
-together were not run, so the minimum high phase and the fastest clock at
-ss, -40 C and at tt are not measured, and ``signoff/pending`` lists them.
-An earlier sweep at ss, -40 C, before the controller was routed, read all
-bits with a low phase of 2.5 ns and failed at 2.25 ns. Until the sweep is
-run again, use the nominal 50% clock of 100 MHz or a low phase of at least
-1.5 ns at tt.
+ss minimum high phase: 1 ns
+ss minimum low phase: 2.5 ns
+ss fastest passing run: high 1 ns, low 2.5 ns, 286 MHz
+tt minimum high phase: 0.5 ns
+tt minimum low phase: 1.5 ns
+tt fastest passing run: high 0.5 ns, low 1.5 ns, 500 MHz
 
 Access
 ~~~~~~

@@ -268,3 +268,36 @@ def test_every_cell_starts_from_an_initial_condition(name):
 
     assert text.count(".ic ") == stimulus.WORDS * stimulus.BITS
     assert ".ic v(xdut.xarray.xc15_xb15_q)=0 v(xdut.xarray.xc15_xb15_qb)={vdd}" in text
+
+
+# RESET DURING A WRITE
+
+def rst_n_falls(cycles):
+    points = stimulus.input_points(cycles, stimulus.levels(cycles)["rst_n"], reset=True)
+    return [time for (time, high), (_, after) in zip(points, points[1:]) if high and not after]
+
+
+def test_reset_write_falls_before_and_after_the_edges_of_writes_of_word_5():
+    cycles = stimulus.sequence("reset_write")
+    times = stimulus.edges(cycles)
+    writes = [time for time, cycle in zip(times, cycles) if cycle.en and cycle.we and cycle.address == 5]
+    offsets = []
+    for fall in rst_n_falls(cycles):
+        nearest = min(writes, key=lambda edge: abs(edge - fall))
+        offsets.append(round(fall - nearest, 3))
+
+    assert offsets == [-0.3, -0.05, 0.1, 0.3, 1.0, 2.5]
+
+
+def test_reset_launch_moves_rst_n_alone():
+    cycles = [idle(), write(2, 0x8001), write(3, 0x0001, reset=True, reset_launch_ns=9.7), idle()]
+    pins = stimulus.levels(cycles)
+
+    assert rounded(stimulus.input_points(cycles, pins["rst_n"], reset=True)) == [(0.0, True), (24.7, True), (24.75, False), (25.3, False), (25.35, True)]
+    assert rounded(stimulus.input_points(cycles, pins["a0"])) == [(0.0, False), (15.3, False), (15.35, True), (25.3, True), (25.35, False)]
+
+
+def test_reset_write_reads_the_other_words_and_word_5_rewritten():
+    reads = stimulus.expected_reads(stimulus.sequence("reset_write"))
+
+    assert [(address, word) for _, _, address, word in reads] == [(0, 0x3C3C), (10, 0xC3C3), (15, 0x0F0F), (5, 0x5555)] * 6

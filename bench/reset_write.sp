@@ -1,0 +1,73 @@
+dav8t reset_write: reset cuts a write of word 5 at four points, then the other words are read back
+.include ../spice/dav8t_bitcell.spice
+.include ../spice/dav8t_column.spice
+.include ../spice/dav8t_array.spice
+.include ../spice/dav8t_decoder.spice
+.include ../spice/dav8t_precharge.spice
+.include ../spice/dav8t_sense.spice
+.include ../spice/dav8t_write_driver.spice
+.include ../spice/dav8t.spice
+.include ../build/ctrl/dav8t_ctrl.spice
+.include ../build/stim/reset_write.inc
+.param vdd=1.2
+
+* SUPPLIES
+* The testbench buffers and loads have their own supply.
+vdd vdd 0 {vdd}
+vtb vtb 0 {vdd}
+
+* MACRO
+xdut clk rst_n en we a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ vdd 0 dav8t
+
+* OUTPUT LOADS
+* A kit gate and 10 fF of wire on each Q
+xl0 ql0 q0 vtb 0 sg13g2_inv_1
+cq0 q0 0 10f
+xl1 ql1 q1 vtb 0 sg13g2_inv_1
+cq1 q1 0 10f
+xl2 ql2 q2 vtb 0 sg13g2_inv_1
+cq2 q2 0 10f
+xl3 ql3 q3 vtb 0 sg13g2_inv_1
+cq3 q3 0 10f
+xl4 ql4 q4 vtb 0 sg13g2_inv_1
+cq4 q4 0 10f
+xl5 ql5 q5 vtb 0 sg13g2_inv_1
+cq5 q5 0 10f
+xl6 ql6 q6 vtb 0 sg13g2_inv_1
+cq6 q6 0 10f
+xl7 ql7 q7 vtb 0 sg13g2_inv_1
+cq7 q7 0 10f
+xl8 ql8 q8 vtb 0 sg13g2_inv_1
+cq8 q8 0 10f
+xl9 ql9 q9 vtb 0 sg13g2_inv_1
+cq9 q9 0 10f
+xl10 ql10 q10 vtb 0 sg13g2_inv_1
+cq10 q10 0 10f
+xl11 ql11 q11 vtb 0 sg13g2_inv_1
+cq11 q11 0 10f
+xl12 ql12 q12 vtb 0 sg13g2_inv_1
+cq12 q12 0 10f
+xl13 ql13 q13 vtb 0 sg13g2_inv_1
+cq13 q13 0 10f
+xl14 ql14 q14 vtb 0 sg13g2_inv_1
+cq14 q14 0 10f
+xl15 ql15 q15 vtb 0 sg13g2_inv_1
+cq15 q15 0 10f
+
+
+.tran 100p {tstop} 0 250p
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+* Word 5 and its write wordline, to see where each cut write left its cells
+.save v(xdut.xarray.xc0_xb5_q) v(xdut.xarray.xc1_xb5_q) v(xdut.xarray.xc2_xb5_q) v(xdut.xarray.xc3_xb5_q) v(xdut.xarray.xc4_xb5_q) v(xdut.xarray.xc5_xb5_q) v(xdut.xarray.xc6_xb5_q) v(xdut.xarray.xc7_xb5_q) v(xdut.xarray.xc8_xb5_q) v(xdut.xarray.xc9_xb5_q) v(xdut.xarray.xc10_xb5_q) v(xdut.xarray.xc11_xb5_q) v(xdut.xarray.xc12_xb5_q) v(xdut.xarray.xc13_xb5_q) v(xdut.xarray.xc14_xb5_q) v(xdut.xarray.xc15_xb5_q) v(xdut.wwl5)
+
+.control
+run
+linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xarray.xc0_xb5_q) v(xdut.xarray.xc1_xb5_q) v(xdut.xarray.xc2_xb5_q) v(xdut.xarray.xc3_xb5_q) v(xdut.xarray.xc4_xb5_q) v(xdut.xarray.xc5_xb5_q) v(xdut.xarray.xc6_xb5_q) v(xdut.xarray.xc7_xb5_q) v(xdut.xarray.xc8_xb5_q) v(xdut.xarray.xc9_xb5_q) v(xdut.xarray.xc10_xb5_q) v(xdut.xarray.xc11_xb5_q) v(xdut.xarray.xc12_xb5_q) v(xdut.xarray.xc13_xb5_q) v(xdut.xarray.xc14_xb5_q) v(xdut.xarray.xc15_xb5_q) v(xdut.wwl5)
+set filetype=ascii
+write q.raw v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xarray.xc0_xb5_q) v(xdut.xarray.xc1_xb5_q) v(xdut.xarray.xc2_xb5_q) v(xdut.xarray.xc3_xb5_q) v(xdut.xarray.xc4_xb5_q) v(xdut.xarray.xc5_xb5_q) v(xdut.xarray.xc6_xb5_q) v(xdut.xarray.xc7_xb5_q) v(xdut.xarray.xc8_xb5_q) v(xdut.xarray.xc9_xb5_q) v(xdut.xarray.xc10_xb5_q) v(xdut.xarray.xc11_xb5_q) v(xdut.xarray.xc12_xb5_q) v(xdut.xarray.xc13_xb5_q) v(xdut.xarray.xc14_xb5_q) v(xdut.xarray.xc15_xb5_q) v(xdut.wwl5)
+.endc
+
+.end

@@ -124,6 +124,8 @@ docs, failures too:
 - `make clock-sweep`: random reads and writes with each clock phase shortened
   at ss, -40 C and at tt (the datasheet's clock table);
 - `make plots`: the runs behind the datasheet's curves, and the curves;
+- `signoff sim signoff/dav8t.toml reset_write --corner ss`: reset falling
+  around and during a write (the datasheet's reset section);
 - `make model-params` and `make model-records`: the model's parameters at tt
   for the controller bench, and its long random and March records
   (doc/model_records.rst).
