@@ -16,6 +16,7 @@ from dav8t.rawfile import read_raw  # noqa: E402
 RUN_FOLDER = re.compile(r"^(?P<corner>tt|ss|ff|sf|fs)(?P<rest>(_(temp|vdd|sample)_-?\d+(\.\d+)?)*)$")
 SETTING = re.compile(r"_(temp|vdd|sample)_(-?\d+(?:\.\d+)?)")
 FIGURE = re.compile(r"^\s*(?P<name>[A-Za-z_][A-Za-z0-9_]*)\s*=\s*(?P<value>[-+0-9.eE]+)\s*$")
+SIMULATOR_FAILURE = re.compile(r"Timestep too small; time = [-+0-9.eE]+|simulation\(s\) aborted")
 CORNER_TEMP = {"tt": 27.0, "ss": -40.0, "ff": 85.0, "sf": -40.0, "fs": 85.0}
 CORNER_VDD = {"tt": 1.2, "ss": 1.08, "ff": 1.32, "sf": 1.08, "fs": 1.08}
 
@@ -51,12 +52,39 @@ def read_figure(folder, name):
     raise PlotError(f"{folder}: no {name} in post.log or run.log")
 
 
+def simulator_failure(folder):
+    """The line of run.log where ngspice gave up, or None."""
+    path = Path(folder) / "run.log"
+    if path.exists():
+        for line in path.read_text(errors="replace").splitlines():
+            if SIMULATOR_FAILURE.search(line):
+                return SIMULATOR_FAILURE.search(line).group(0).strip()
+    return None
+
+
 def collect(root, bench, name):
-    """Every run of BENCH under ROOT with its point and figure, sorted by folder name."""
+    """Every run of BENCH under ROOT with its point and figure, sorted by folder name.
+
+    A run that ngspice gave up on is kept with no value and its failure, so
+    that the curves leave the point out and the caller can list it. A run
+    with no figure for any other reason fails."""
     folders = sorted(Path(root).glob(f"**/spec/{bench}/*/"))
     if not folders:
         raise PlotError(f"{root}: no runs of {bench}")
-    return [dict(run_point(folder), value=read_figure(folder, name)) for folder in folders]
+    runs = []
+    for folder in folders:
+        try:
+            runs.append(dict(run_point(folder), value=read_figure(folder, name), folder=str(folder), failure=None))
+        except PlotError:
+            failure = simulator_failure(folder)
+            if failure is None:
+                raise
+            runs.append(dict(run_point(folder), value=None, folder=str(folder), failure=failure))
+    return runs
+
+
+def measured(runs):
+    return [run for run in runs if run["value"] is not None]
 
 
 def butterfly(folder, out, title):
@@ -96,9 +124,15 @@ def read_waveform(raw, out, title, start_ns, stop_ns, bit):
 
 def access_curves(runs, out, title):
     figure, (by_vdd, by_temp) = plt.subplots(1, 2, figsize=(6.4, 2.8), dpi=100, sharey=True)
-    nominal = [run for run in runs if run["corner"] == "tt" and run["temp"] == 27.0]
-    nominal.sort(key=lambda run: run["vdd"])
-    by_vdd.plot([run["vdd"] for run in nominal], [run["value"] for run in nominal], "o-", label="tt, 27 C")
+    for temp in sorted({run["temp"] for run in runs if run["corner"] == "tt"}):
+        line = sorted((run for run in runs if run["corner"] == "tt" and run["temp"] == temp), key=lambda run: run["vdd"])
+        if len(line) < 2:
+            continue
+        missing = [f"{run['vdd']:g} V" for run in line if run["value"] is None]
+        label = f"tt, {temp:g} C" + (f" (no figure at {', '.join(missing)})" if missing else "")
+        line = measured(line)
+        by_vdd.plot([run["vdd"] for run in line], [run["value"] for run in line], "o-", label=label)
+    runs = measured(runs)
     by_vdd.set_xlabel("VDD (V)")
     by_vdd.set_ylabel("access, CLK to Q (ns)")
     for corner, vdd in (("tt", 1.2), ("ss", 1.08)):
@@ -117,6 +151,7 @@ def access_curves(runs, out, title):
 
 
 def standby_curve(runs, out, title):
+    runs = measured(runs)
     figure, axes = plt.subplots(figsize=(4.2, 3.0), dpi=100)
     for corner in sorted({run["corner"] for run in runs}):
         line = sorted((run for run in runs if run["corner"] == corner), key=lambda run: run["temp"])
@@ -167,6 +202,12 @@ def main(arguments=None):
             raise PlotError(f"{options.runs}: no bitcell sample 1 at tt or no access run at tt")
     except PlotError as error:
         print(error, file=sys.stderr)
+        return 1
+    for run in access + standby + snm + margin:
+        if run["failure"]:
+            print(f"no figure: {run['folder']}: {run['failure']}")
+    if not measured(snm) or not measured(margin) or len(measured(snm)) < len(snm) or len(measured(margin)) < len(margin):
+        print(f"{options.runs}: a bitcell run gave no figure, so the distributions would be short", file=sys.stderr)
         return 1
     note = f", {options.note}" if options.note else ""
     access_curves(access, options.out / "access_supply_temperature.png",

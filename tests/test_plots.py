@@ -56,6 +56,30 @@ def test_collect_reads_every_run(tmp_path):
     assert [(run["vdd"], run["value"]) for run in runs] == [(1.08, 0.9), (1.32, 0.6)]
 
 
+def test_collect_keeps_a_run_that_ngspice_gave_up_on(tmp_path):
+    good = tmp_path / "out" / "spec" / "access" / "tt_vdd_1.2"
+    stopped = tmp_path / "out" / "spec" / "access" / "tt_temp_-40_vdd_1.32"
+    for folder in (good, stopped):
+        folder.mkdir(parents=True)
+    (good / "post.log").write_text("access_ns = 0.72\n")
+    (stopped / "run.log").write_text('doAnalyses: TRAN:  Timestep too small; time = 1.05846e-07, timestep = 1.25e-22: trouble with node "xbclk.net1"\n'
+                                     "run simulation(s) aborted\n")
+    (stopped / "post.log").write_text("access: q0 never settles\n")
+    runs = plots.collect(tmp_path, "access", "access_ns")
+
+    assert [(run["temp"], run["vdd"], run["value"], run["failure"]) for run in runs] == [
+        (-40.0, 1.32, None, "Timestep too small; time = 1.05846e-07"), (27.0, 1.2, 0.72, None)]
+    assert plots.measured(runs) == [runs[1]]
+
+
+def test_collect_fails_on_a_run_with_no_figure_and_no_simulator_failure(tmp_path):
+    folder = tmp_path / "out" / "spec" / "access" / "tt_vdd_1.2"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("access_ns = garbled\n")
+    with pytest.raises(plots.PlotError):
+        plots.collect(tmp_path, "access", "access_ns")
+
+
 def test_collect_without_runs_fails(tmp_path):
     with pytest.raises(plots.PlotError):
         plots.collect(tmp_path, "access", "access_ns")
