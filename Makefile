@@ -162,8 +162,9 @@ clock-sweep: all
 # Read access against supply at tt and against temperature at tt and ss, and
 # at ff and fs for the datasheet's access table, standby leakage against
 # temperature at ff, and the bitcell's read SNM and write margin over 50
-# mismatch samples at every corner, each run kept under build/plots/. About
-# 125 CPU minutes, 35 minutes on 7 cores; outside CI.
+# mismatch samples at every corner, each run kept under build/plots/. The
+# supply points also run at -40 and 85 C, the temperatures of read_access.
+# About 190 CPU minutes, 50 minutes on 7 cores; outside CI.
 # PLOT_NOTE names the commit in the titles.
 PLOT_NOTE ?= commit $(shell git rev-parse --short HEAD 2>/dev/null)
 

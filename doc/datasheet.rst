@@ -285,59 +285,122 @@ ran with ``make clock-sweep`` on 2026-12-25, at the circuits of commit
      - 138 of 304
      - fail
 
-ss minimum high phase: 1 ns
-ss minimum low phase: 2.5 ns
-ss fastest passing run: high 1 ns, low 2.5 ns, 286 MHz
-tt minimum high phase: 0.5 ns
-tt minimum low phase: 1.5 ns
-tt fastest passing run: high 0.5 ns, low 1.5 ns, 500 MHz
-
 Access
 ~~~~~~
 
 Read access is taken from the rising edge of CLK at the pin to the last Q bit
 of a read of word 15 after word 0, the slowest word (``access`` bench on the
-extracted array, CI run of commit 1bcaefb).
+extracted array). The rows marked CI are from the CI run of commit b059c9f,
+the others from ``make plots`` at commit 831475a on 2026-12-25, whose
+circuits are the same. All figures are in ns.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 22 13 13 13 13 13 13
 
-   * - Stage (ns)
-     - tt
-     - ss, -40 C
-     - ss, 85 C
-     - sf, -40 C
-   * - CLK to ``ren``
+   * - Corner
+     - CLK to ``ren``
+     - ``ren`` to read wordline
+     - Read wordline to sense trip
+     - Sense trip to Q
+     - Access, CLK to Q
+     - Run
+   * - tt, 1.2 V, 27 C
      - 0.240
-     - 0.388
-     - 0.381
-     - 0.300
-   * - ``ren`` to read wordline
      - 0.210
-     - 0.336
-     - 0.338
-     - 0.263
-   * - Read wordline to sense trip
      - 0.140
-     - 0.245
-     - 0.232
-     - 0.193
-   * - Sense trip to Q
      - 0.133
-     - 0.235
-     - 0.221
-     - 0.188
-   * - Access, CLK to Q
      - 0.724
+     - CI
+   * - tt, 1.2 V, -40 C
+     - 0.238
+     - 0.205
+     - 0.141
+     - 0.133
+     - 0.717
+     - plots
+   * - tt, 1.2 V, 85 C
+     - 0.243
+     - 0.215
+     - 0.141
+     - 0.132
+     - 0.731
+     - plots
+   * - tt, 1.08 V, 27 C
+     - 0.306
+     - 0.266
+     - 0.182
+     - 0.172
+     - 0.926
+     - plots
+   * - tt, 1.32 V, 27 C
+     - 0.198
+     - 0.173
+     - 0.113
+     - 0.108
+     - 0.594
+     - plots
+   * - ss, 1.08 V, -40 C
+     - 0.388
+     - 0.336
+     - 0.245
+     - 0.235
      - 1.204
+     - CI
+   * - ss, 1.08 V, 27 C
+     - 0.385
+     - 0.336
+     - 0.235
+     - 0.231
+     - 1.187
+     - plots
+   * - ss, 1.08 V, 85 C
+     - 0.381
+     - 0.338
+     - 0.232
+     - 0.221
      - 1.172
+     - CI
+   * - ff, 1.32 V, -40 C
+     - 0.159
+     - 0.136
+     - 0.091
+     - 0.087
+     - 0.474
+     - plots
+   * - ff, 1.32 V, 85 C
+     - 0.169
+     - 0.147
+     - 0.096
+     - 0.091
+     - 0.504
+     - plots
+   * - sf, 1.08 V, -40 C
+     - 0.300
+     - 0.263
+     - 0.193
+     - 0.188
      - 0.944
+     - CI
+   * - fs, 1.08 V, -40 C
+     - 0.318
+     - 0.272
+     - 0.185
+     - 0.173
+     - 0.948
+     - plots
+   * - fs, 1.08 V, 85 C
+     - 0.312
+     - 0.272
+     - 0.178
+     - 0.168
+     - 0.930
+     - plots
 
-The access bench runs at the corners that the specification names for read
-access (ss at both temperatures, tt) and at sf for the read-0 margin. It was
-not run at ff or at other supplies, so no curve of access against supply and
-temperature is drawn yet.
+The access bench at tt, -40 C, 1.32 V stopped in ngspice with no figure
+(design notes). The slowest point is ss at -40 C, and access barely moves
+with temperature at any corner, while supply moves it by about 20% for each
+0.12 V at tt.
 
 The specification allows 3 ns at ss and 1.08 V at both temperatures, and
 2 ns at tt as a stretch. Under mismatch (10 samples of ``read_path`` at ss)
@@ -347,11 +410,9 @@ Results
 -------
 
 Every row of the specification and the project's own rows, from ``.ci/run``
-on a clean clone of commit 1bcaefb on 2026-12-24 (``signoff run`` of both
-configurations). Every row was met. That run ended SIGNOFF FAIL only because
-a planted fault's entry named a goal as its catch, which signoff does not
-accept, and the entry was then taken out (see ``signoff/pending``). The
-circuits were not changed after it.
+on a clean clone of commit b059c9f on 2026-12-25 (``signoff run`` of both
+configurations). Every row was met and both configurations ended with
+SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -474,31 +535,40 @@ Curves
 .. image:: butterfly.png
 
 Read (solid) and hold (dotted) butterfly curves of one cell at tt, 1.08 V,
-mismatch sample 1 (``bitcell`` bench, schematic cell, CI run of 1bcaefb).
-They lie on each other, because the read port does not touch the storage
-nodes.
+mismatch sample 1 (``bitcell`` bench, schematic cell, ``make plots`` at
+commit 831475a). They lie on each other, because the read port does not
+touch the storage nodes.
 
 .. image:: bitcell_mismatch.png
 
 Read SNM and write margin of 50 mismatch samples at each corner, 1.08 V
-(``bitcell`` bench, schematic cell, CI run of 1bcaefb). The dashed lines are
-the specification's limits.
+(``bitcell`` bench, schematic cell, ``make plots`` at commit 831475a). The
+dashed lines are the specification's limits.
 
 .. image:: read_access.png
 
-A read of word 15 after word 0 at tt (``access`` bench, extracted array, CI
-run of 1bcaefb): ``ren`` follows the clock, the read wordline opens, bit 0's
-read bitline falls and Q rises.
+A read of word 15 after word 0 at tt (``access`` bench, extracted array,
+``make plots`` at commit 831475a). ``ren`` follows the clock, the read
+wordline opens, bit 0's read bitline falls and Q rises.
 
 .. image:: array_layout.png
 
 The drawn array (``make doc-layout``). The bitcell alone is in
 ``bitcell_layout.png``.
 
-Read access against supply and temperature and standby leakage against
-temperature are not drawn: ``make plots`` makes their runs and curves, and it
-was not run to its end on the final design (its runs beside the CI run
-stopped at signoff's time limits).
+.. image:: access_supply_temperature.png
+
+Read access against supply at tt at three temperatures, and against
+temperature at tt (1.2 V) and ss (1.08 V) (``access`` bench, extracted array,
+``make plots`` at commit 831475a). The point at tt, -40 C, 1.32 V has no
+figure (design notes).
+
+.. image:: standby_temperature.png
+
+Standby leakage per bit of the macro and controller at ff, 1.2 V, against
+temperature (``standby`` bench, extracted array and routed controller, same
+run). It is 1.21 nA at 27 C, where the specification gives its 1.5 nA, and
+grows about sevenfold to 8.86 nA at 85 C.
 
 Model
 -----

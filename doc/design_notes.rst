@@ -257,3 +257,15 @@ rise land after its fall, so ``ren`` and its return stayed high and the
 controller's latches froze, which the controller bench counted as 646
 failures on the gate netlist. Each line is now an inertial delay, in which
 only the last change within the delay takes effect.
+
+Access run stopped at tt, -40 C, 1.32 V
+---------------------------------------
+
+In ``make plots`` on 2026-12-25 the ``access`` bench at tt, -40 C, 1.32 V
+stopped 105.8 ns into the run with "timestep too small" at an inner node of
+the bench's clock buffer (a kit buf_4), 0.85 ns after a rising edge. The
+deck's copy, run by hand with ``gmin=1e-15`` and ``abstol=1e-13`` as in
+``edge_race``, stopped at the same point. The point is outside the corners
+that CI runs, and the same bench ran through at tt, -40 C, at 1.08 and 1.2 V
+and at ff, -40 C, 1.32 V. It is not repaired: the curve of access against
+supply leaves the point out and says so, and ``dav8t.plots`` lists it.

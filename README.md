@@ -34,19 +34,16 @@ run that covers each finding in [doc/design_review.rst](doc/design_review.rst).
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit 1bcaefb on
-2026-12-24 (`signoff run` of both configurations). Every bench that holds the
-array simulates the drawn array, extracted with its capacitance (no wire
-resistance), with each column's neighbours. The decoder, precharge, sense and
-write drivers are simulated from their schematics with estimated wire loads
-between blocks, and the controller from its routed netlist with the routed
-wire capacitance. Mismatch rows are mean minus 3 sigma of 50 samples a
-corner. Every row was met in that run. The run ended SIGNOFF FAIL only in its
-faults check, because one planted fault named a goal as its catch, which
-signoff does not accept; that entry was taken out and is listed in
-`signoff/pending`, and the circuits did not change after it. `.ci/run` on
-the commit that took it out was started and had not finished when these
-docs were written.
+The figures are from `.ci/run` on a clean clone of commit b059c9f with an
+empty HOME on 2026-12-25 (`signoff run` of both configurations). Both
+configurations ended with SIGNOFF PASS, every row was met, and all five
+planted faults were caught. Every bench that holds the array simulates the
+drawn array, extracted with its capacitance (no wire resistance), with each
+column's neighbours. The decoder, precharge, sense and write drivers are
+simulated from their schematics with estimated wire loads between blocks, and
+the controller from its routed netlist with the routed wire capacitance.
+Mismatch rows are mean minus 3 sigma of 50 samples a corner. The one open
+item, the CPU time of CI, is below and in `signoff/pending`.
 
 | Row | Specification | dav8t | Run (bench, corner, source) |
 |---|---|---|---|
@@ -137,41 +134,43 @@ Debian tools and then runs the same two commands.
 
 ## CPU time
 
-The whole of `.ci/run` on a clean clone of commit 1bcaefb with an empty HOME
-took 50.8 minutes of wall time and 319.8 minutes of user CPU time on 8 cores
-on 2026-12-24, part of it beside other runs on the same machine. This is over
-the plan's 200 core-minutes and CI's aim of 30 minutes, and on a 2-core
-machine the run would not end inside CI's 120 minutes. `signoff/pending`
-lists it.
+The whole of `.ci/run` on a clean clone of commit b059c9f with an empty HOME
+took 46.8 minutes of wall time and 304.5 minutes of user CPU time on 8 cores
+on 2026-12-25, with nothing else running on the machine. This is over the
+plan's 200 core-minutes and CI's aim of 30 minutes, and on a 2-core machine
+the run would not end inside CI's 120 minutes. `signoff/pending` lists it.
 
 The time of each run, from its deck being written to its log's last line, in
 that CI run with up to 8 runs at once:
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| macro_rw | 5 | 154.1 | 32.7 |
-| edge_race | 5 | 71.6 | 15.6 |
-| keeper_hold | 4 | 49.5 | 13.6 |
-| access | 4 | 29.0 | 8.3 |
-| power | 1 | 24.4 | 24.4 |
-| read_path | 20 | 21.9 | 1.6 |
-| standby | 1 | 14.7 | 14.7 |
-| bitcell | 500 | 4.3 | under 0.1 |
+| macro_rw | 5 | 121.3 | 25.5 |
+| edge_race | 5 | 51.9 | 10.8 |
+| keeper_hold | 4 | 34.8 | 9.0 |
+| access | 4 | 22.6 | 6.1 |
+| power | 1 | 18.2 | 18.2 |
+| read_path | 20 | 15.4 | 1.0 |
+| standby | 1 | 11.9 | 11.9 |
+| bitcell | 500 | 4.0 | under 0.1 |
 
-The whole-macro decks hold about 3,300 PSP devices: 2,230 in the macro's
-blocks and extracted array, 910 in the routed controller's kit cells, and the
-bench's buffers and loads. In the runs below, 83% of the time went into
-loading the matrix, that is, evaluating the devices at each Newton iteration
-(about 23 ms an iteration). Three changes of
+The planted faults took 8.2 minutes of wall time, most of it in the 20
+`read_path` runs of the wordline-driver fault. The whole-macro decks hold
+about 3,300 PSP devices: 2,230 in the macro's blocks and extracted array, 910
+in the routed controller's kit cells, and the bench's buffers and loads. In
+the runs below, 83% of the time went into loading the matrix, that is,
+evaluating the devices at each Newton iteration (about 23 ms an iteration).
+Three changes of
 step control were tried on the first 160 ns of `macro_rw` at tt, one run at
 a time by hand on 2026-12-25 (4.6 minutes as it stands): tmax of 1 ns instead
 of 250 ps saved 9%, trtol=10 saved 10%, the trapezoidal method saved 6%, and
-tmax and trtol together saved 9%. None comes near the factor of 1.6 that the
+tmax and trtol together saved 9%. None comes near the factor of 1.5 that the
 budget needs, so none was taken. The runs of the specification's own rows
 (`macro_rw` at five corners, `power`, `access` at ss and tt, `standby`,
-`bitcell`, the model and the flow) already take about 225 CPU minutes, so
-with the whole array in transistors the budget is out of reach, and the row
-stays unmet in `signoff/pending` with its best figure.
+`bitcell`) take about 175 minutes, and the design review's own rows
+(`edge_race`, `keeper_hold`, `read_path` and `access` at sf) about 108 more.
+With the whole array in transistors and every row kept, the budget is out of
+reach, and the row stays unmet in `signoff/pending` with its best figure.
 
 ## Planted faults
 
@@ -192,8 +191,9 @@ controller netlist, while every row of the macro, which simulates the drawn
 array, stays where it was. Only the goal on the model's agreement moves, and
 signoff takes no goal as a fault's catch. The wordline-driver fault moved the
 model's access in a `signoff sim` run of the model bench at tt on a patched
-copy on 2026-12-25, and gave 1.744 ns from `ren` to the last Q in one
-`read_path` run without mismatch at ss, -40 C.
+copy on 2026-12-25. In the CI run at b059c9f it gave 1.58 to 1.77 ns from
+`ren` to the last Q in 11 of the 20 `read_path` runs at ss, against 1.15 ns,
+and no complete read in the other 9.
 
 ## Layout of the repository
 
