@@ -100,13 +100,15 @@ The ``reset_write`` bench lets RST_N fall 0.3 and 0.05 ns before the edge
 of a write of word 5 and 0.1, 0.3, 1.0 and 2.5 ns after it, and reads three
 other words and a rewritten word 5 after each reset. In its runs at tt and at
 ss, -40 C, on 2026-12-25 (commit 7fdb537's circuits), every one of the 384
-bits read was right. The reset takes about 0.8 ns at tt and 1.1 ns at ss to
-close the write wordline, so the wordline stayed open for 0.3 to 3.5 ns and
-every cell of word 5 ended at a rail. Word 5 took its new data in every case
-but one: with RST_N falling 0.3 ns before the edge at tt it took zeros,
-because the reset had already cleared the write data latches but not yet
-the enable. The model gives old or new data for a cut write, so it does not
-show this case.
+bits read was right. Even a reset 0.1 ns after the edge left the write
+wordline open for about 0.8 ns at tt and 1.1 ns at ss, so over all cases it
+stayed open for 0.3 to 3.5 ns, and every cell of word 5 ended at a rail.
+Word 5 took its new data in every case but one. With RST_N falling 0.3 ns
+before the edge at tt it took zeros, most likely because the reset gates had
+already turned D to zeros at the transparent data latches while the reset
+had not yet reached the enable latch. The controller's inner nodes were not
+saved in that run. The model gives old or new data for a cut write, so it
+does not show this case.
 
 Timing
 ------

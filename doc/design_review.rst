@@ -295,10 +295,10 @@ its findings, with its hand estimates from typical standard-cell figures.
        point.
      - Minor
      - None in the logic. The datasheet states that the word being written
-       when reset falls is undefined. On transistors the reset closes the
-       write wordline 0.8 ns (tt) to 1.1 ns (ss) after it falls, so no cut
-       shorter than 0.3 ns was seen and every cell ended at a rail; a reset
-       0.3 ns before the edge at tt wrote zeros, which the model does not show.
+       when reset falls is undefined. On transistors no write wordline
+       was cut shorter than 0.3 ns and every cell ended at a rail. A reset
+       0.3 ns before the edge at tt wrote zeros, which the model does not
+       show.
      - ``reset_write`` at tt and ss, -40 C, run by hand on 2026-12-25 (RST_N
        from 0.3 ns before to 2.5 ns after the edge, 384 of 384 bits right);
        ``controller`` bench on the model.
