@@ -157,16 +157,16 @@ that CI run with up to 8 runs at once:
 The planted faults took 8.2 minutes of wall time, most of it in the 20
 `read_path` runs of the wordline-driver fault. The whole-macro decks hold
 about 3,300 PSP devices: 2,230 in the macro's blocks and extracted array, 910
-in the routed controller's kit cells, and the bench's buffers and loads. In
-the runs below, 83% of the time went into loading the matrix, that is,
-evaluating the devices at each Newton iteration (about 23 ms an iteration).
-Three changes of
-step control were tried on the first 160 ns of `macro_rw` at tt, one run at
-a time by hand on 2026-12-25 (4.6 minutes as it stands): tmax of 1 ns instead
-of 250 ps saved 9%, trtol=10 saved 10%, the trapezoidal method saved 6%, and
-tmax and trtol together saved 9%. None comes near the factor of 1.5 that the
-budget needs, so none was taken. The runs of the specification's own rows
-(`macro_rw` at five corners, `power`, `access` at ss and tt, `standby`,
+in the routed controller's kit cells, and the bench's buffers and loads.
+
+Three changes of step control were tried on the first 160 ns of `macro_rw`
+at tt, one run at a time by hand on 2026-12-25. The deck as it stands took
+4.6 minutes, 83% of it in loading the matrix, that is, evaluating the devices
+at each Newton iteration (about 23 ms an iteration). Against it, tmax of 1 ns
+instead of 250 ps saved 9%, trtol=10 saved 10%, the trapezoidal method saved
+6%, and tmax and trtol together saved 9%. None comes near the factor of 1.5
+that the budget needs, so none was taken. The runs of the specification's own
+rows (`macro_rw` at five corners, `power`, `access` at ss and tt, `standby`,
 `bitcell`) take about 175 minutes, and the design review's own rows
 (`edge_race`, `keeper_hold`, `read_path` and `access` at sf) about 108 more.
 With the whole array in transistors and every row kept, the budget is out of
