@@ -1,4 +1,4 @@
-dav8t reset_write: reset cuts a write of word 5 at four points, then the other words are read back
+dav8t reset_write: reset falls around and during a write of word 5 at six points, then the other words are read back
 .include ../spice/dav8t_bitcell.spice
 .include ../spice/dav8t_column.spice
 .include ../spice/dav8t_array.spice
