@@ -138,7 +138,10 @@ The whole of `.ci/run` on a clean clone of commit b059c9f with an empty HOME
 took 46.8 minutes of wall time and 304.5 minutes of user CPU time on 8 cores
 on 2026-12-25, with nothing else running on the machine. This is over the
 plan's 200 core-minutes and CI's aim of 30 minutes, and on a 2-core machine
-the run would not end inside CI's 120 minutes. `signoff/pending` lists it.
+the run would not end inside CI's 120 minutes. `signoff/pending` lists it. A
+second run on a clean clone of commit 5efa68d, whose circuits and benches
+are the same, took 44.0 minutes and 286.3 CPU minutes and also ended with
+SIGNOFF PASS on both configurations.
 
 The time of each run, from its deck being written to its log's last line, in
 that CI run with up to 8 runs at once:
