@@ -41,6 +41,18 @@ xpre in_ren_pre vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 
 xsen vdd in_ren_sen q vdd 0 dav8t_sense
 xwd in_wdata wbl wblb vdd 0 dav8t_write_driver
 
+* NEXT STAGES
+* Only the outputs that move carry a load. The read bitlines stay at VDD,
+* where the precharge holds them between reads.
+cr0  r0  0 25f
+ct0  t0  0 25f
+crf1 rf1 0 5f
+cwf2 wf2 0 5f
+xlq  ql q vtb 0 sg13g2_inv_1
+cq   q   0 10f
+cwbl  wbl  0 15f
+cwblb wblb 0 15f
+
 .tran 1p 5n
 .save i(vren_dec) i(vren_pre) i(vren_sen) i(vwen) i(vaddr) i(vwdata)
 

@@ -163,7 +163,8 @@ about 3,300 PSP devices: 2,230 in the macro's blocks and extracted array, 910
 in the routed controller's kit cells, and the bench's buffers and loads.
 
 Three changes of step control were tried on the first 160 ns of `macro_rw`
-at tt, one run at a time by hand on 2026-12-25. The deck as it stands took
+at tt, by hand on 2026-12-25, three runs at once and then two, beside other
+runs on the machine, so each saving is rough. The deck as it stands took
 4.6 minutes, 83% of it in loading the matrix, that is, evaluating the devices
 at each Newton iteration (about 23 ms an iteration). Against it, tmax of 1 ns
 instead of 250 ps saved 9%, trtol=10 saved 10%, the trapezoidal method saved
@@ -193,8 +194,8 @@ model's access at tt from 0.728 to 0.929 ns in a run by hand on an earlier
 controller netlist, while every row of the macro, which simulates the drawn
 array, stays where it was. Only the goal on the model's agreement moves, and
 signoff takes no goal as a fault's catch. The wordline-driver fault moved the
-model's access in a `signoff sim` run of the model bench at tt on a patched
-copy on 2026-12-25. In the CI run at b059c9f it gave 1.58 to 1.77 ns from
+model's access at tt to 0.986 ns, against 0.708 ns in CI, in a `signoff sim`
+run of the model bench on a patched copy on 2026-12-25. In the CI run at b059c9f it gave 1.58 to 1.77 ns from
 `ren` to the last Q in 11 of the 20 `read_path` runs at ss, against 1.15 ns,
 and no complete read in the other 9.
 
