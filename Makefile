@@ -130,16 +130,16 @@ controller:
 .PHONY: clock-sweep crossings plots
 
 # CLOCK SWEEP
-# Random reads and writes with one phase shortened and the other at 5 ns,
-# at ss (1.08 V, -40 C) and at tt, then both phases at their least passing
-# values. Each point is CORNER:HIGH:LOW in ns. signoff copies the stimulus
-# into each run's deck as the run starts, so the next point's stimulus is
-# written only once the deck is there. Each point keeps its own folder and
-# log under build/sweep/, and dav8t.sweep tabulates every log, failures and
-# runs without a figure too. About 13 CPU minutes a point at ss and 8 at tt;
-# outside CI.
-SWEEP_POINTS ?= ss:5:2.25 ss:5:2.5 ss:5:2.75 ss:0.75:5 ss:1:5 ss:1.25:5 ss:1:2.5 \
-	tt:5:1.25 tt:5:1.5 tt:5:1.75 tt:0.25:5 tt:0.375:5 tt:0.5:5 tt:0.75:5 tt:1:5 tt:0.5:1.5
+# Random reads and writes at a 50% clock, at ss (1.08 V, -40 C) and at tt,
+# and with one phase shortened and the other at 5 ns. Each point is
+# CORNER:HIGH:LOW in ns. signoff copies the stimulus into each run's deck as
+# the run starts, so the next point's stimulus is written only once the deck
+# is there. Each point keeps its own folder and log under build/sweep/, and
+# dav8t.sweep tabulates every log, failures and runs without a figure too,
+# with the highest stray wordline of each run. About 13 CPU minutes a point
+# at ss and 8 at tt; outside CI.
+SWEEP_POINTS ?= ss:2.5:2.5 ss:2:2 ss:1.75:1.75 ss:1.5:1.5 ss:5:1.5 ss:5:1.25 ss:1:5 \
+	tt:1.5:1.5 tt:1.25:1.25 tt:1:1 tt:0.75:0.75 tt:5:1 tt:5:0.75 tt:0.5:5
 SWEEP_CORES ?= 2
 
 clock-sweep: SHELL := /bin/bash

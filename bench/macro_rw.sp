@@ -1,4 +1,4 @@
-dav8t macro_rw: the checkerboard and its inverse written and read back at 100 MHz
+dav8t macro_rw: the checkerboard and its inverse written and read back at 100 MHz, with inputs at their setup and hold limits
 .include ../spice/dav8t_bitcell.spice
 .include ../spice/dav8t_column.spice
 .include ../spice/dav8t_array.spice
@@ -57,15 +57,34 @@ cq14 q14 0 10f
 xl15 ql15 q15 vtb 0 sg13g2_inv_1
 cq15 q15 0 10f
 
+* SENSE TRIP POINT
+* A spare sense block on a slow input ramp gives its DC trip point for the
+* read-0 margin of the bitlines.
+vramp rbl_ramp_src 0 PWL(0 {vdd} {tstop} 0)
+rramp rbl_ramp_src rbl_ramp 1k
+xtrip rbl_ramp vtb qtrip vtb 0 dav8t_sense
+xltrip qltrip qtrip vtb 0 sg13g2_inv_1
 
+* Every saved node is written at every time point, without linearize, so
+* that a wordline pulse of 10 ps is not lost. The stimulus file adds the
+* write bitlines and the storage nodes of the written rows.
 .tran 100p {tstop} 0 250p
-.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.save v(clk) v(xdut.ren) v(xdut.wen) v(xdut.xpre.pre) v(rbl_ramp) v(xtrip.s)
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
++ v(q15)
+.save v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6)
++ v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13)
++ v(xdut.rwl14) v(xdut.rwl15) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4)
++ v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11)
++ v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
+.save v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6)
++ v(xdut.rbl7) v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13)
++ v(xdut.rbl14) v(xdut.rbl15)
 
 .control
 run
-linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 set filetype=ascii
-write q.raw v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+write macro_rw.raw
 .endc
 
 .end

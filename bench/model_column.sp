@@ -35,14 +35,16 @@ xm12 0 0 0 rblm 0 vdd 0 dav8t_bitcell
 xm13 0 0 0 rblm 0 vdd 0 dav8t_bitcell
 xm14 0 0 0 rblm 0 vdd 0 dav8t_bitcell
 xm15 0 0 0 rblm 0 vdd 0 dav8t_bitcell
-xprem vdd rblm pm1 pm2 pm3 pm4 pm5 pm6 pm7 pm8 pm9 pm10 pm11 pm12 pm13 pm14 pm15 vdd 0 dav8t_precharge   ; held off
+xprem vdd 0 rblm pm1 pm2 pm3 pm4 pm5 pm6 pm7 pm8 pm9 pm10 pm11 pm12 pm13 pm14 pm15 vdd 0 dav8t_precharge   ; held off
 xsam rblm vdd qm vdd 0 dav8t_sense
 xlm qlm qm vtb 0 sg13g2_inv_1
 cqm qm 0 10f
 
 * READ COLUMN
 * Reads word 0 (1), word 1 (0) and word 0 again. The bitline carries the
-* wire capacitance of the slowest extracted column.
+* wire capacitance of the slowest extracted column. With no decoder here
+* REN_FAR is tied low, so the precharge follows ren, as it does on the
+* opening edge that the model takes from this run.
 vrens ren_src 0 pwl(0 0 0.5n 0 0.55n {vdd} 1.5n {vdd} 1.55n 0 2.5n 0 2.55n {vdd} 3.5n {vdd} 3.55n 0
 + 4.5n 0 4.55n {vdd} 5.5n {vdd} 5.55n 0)
 vrws0 rws0_src 0 pwl(0 0 0.7n 0 0.75n {vdd} 1.7n {vdd} 1.75n 0 4.7n 0 4.75n {vdd} 5.7n {vdd} 5.75n 0)
@@ -69,7 +71,7 @@ xs13 0 0 0 rbls 0 vdd 0 dav8t_bitcell
 xs14 0 0 0 rbls 0 vdd 0 dav8t_bitcell
 xs15 0 0 0 rbls 0 vdd 0 dav8t_bitcell
 cwire rbls 0 {rbl_wire}
-xpres rens rbls ps1 ps2 ps3 ps4 ps5 ps6 ps7 ps8 ps9 ps10 ps11 ps12 ps13 ps14 ps15 vdd 0 dav8t_precharge
+xpres rens 0 rbls ps1 ps2 ps3 ps4 ps5 ps6 ps7 ps8 ps9 ps10 ps11 ps12 ps13 ps14 ps15 vdd 0 dav8t_precharge
 xsas rbls rens qs vdd 0 dav8t_sense
 xls qls qs vtb 0 sg13g2_inv_1
 cqs qs 0 10f

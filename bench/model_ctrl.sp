@@ -80,7 +80,7 @@ xdec addr0 addr1 addr2 addr3 ren wen
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + ren_far wen_far vload 0 dav8t_decoder
-xpre ren rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7
+xpre ren ren_far rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7
 + rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 vload 0 dav8t_precharge
 xsa0 rbl0 ren q0 vload 0 dav8t_sense
 xsa1 rbl1 ren q1 vload 0 dav8t_sense

@@ -37,7 +37,7 @@ xdec_wen lo lo lo lo lo in_wen s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 rf2 wf2 vdd 0 dav8t_decoder
 xdec_addr in_addr lo lo lo lo lo u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15
 + v0 v1 v2 v3 v4 v5 v6 v7 v8 v9 v10 v11 v12 v13 v14 v15 rf3 wf3 vdd 0 dav8t_decoder
-xpre in_ren_pre vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 dav8t_precharge
+xpre in_ren_pre 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 dav8t_precharge
 xsen vdd in_ren_sen q vdd 0 dav8t_sense
 xwd in_wdata wbl wblb vdd 0 dav8t_write_driver
 

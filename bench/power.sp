@@ -58,11 +58,14 @@ xl15 ql15 q15 vtb 0 sg13g2_inv_1
 cq15 q15 0 10f
 
 .tran 100p {tstop} 0 250p
-.save i(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.save i(vdd) v(preload) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
 * FIGURES
 * The window runs edge to edge over the 32 measured cycles, each write
-* flipping a whole word. The measures sit in the control block because a
+* flipping a whole word. The inverse of each word is preloaded, and the
+* stimulus file counts the storage nodes off their rails at the window's
+* start. t_preload finds nothing unless every count is zero, and power_uw
+* rests on it. The measures sit in the control block because a
 * netlist .meas beside a control-block run makes batch ngspice simulate twice.
 .csparam window_start={window0_start}
 .csparam window_end={window0_end}
@@ -71,7 +74,8 @@ cq15 q15 0 10f
 .control
 run
 meas tran supply_charge integ i(vdd) from=$&window_start to=$&window_end
-let power_uw = -supply_charge*vsup/(window_end-window_start)*1e6
+meas tran t_preload when v(preload)=0.5 rise=1
+let power_uw = -supply_charge*vsup/(window_end-window_start)*1e6 + 0*t_preload
 let energy_pj_per_cycle = -supply_charge*vsup/((window_end-window_start)/10e-9)*1e12
 print power_uw
 print energy_pj_per_cycle

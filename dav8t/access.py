@@ -45,6 +45,29 @@ def trip_point(vectors):
     return float(np.interp(found[0][0], vectors["time"], ramp))
 
 
+def lowest_read0(vectors, cycles, vdd, bits=stimulus.BITS):
+    """(volts, where) of the lowest read bitline of a column reading 0, from each read's edge to its last strobe."""
+    if "time" not in vectors:
+        raise ValueError("the raw file has no time vector")
+    time, lowest = vectors["time"] * 1e9, (np.inf, "")
+    for edge, strobes, address, word in stimulus.expected_reads(cycles):
+        inside = (time >= edge) & (time <= strobes[-1])
+        if not np.any(inside):
+            raise ValueError(f"no time point in the read of word {address} at {edge:.2f} ns")
+        for bit in range(bits):
+            if word >> bit & 1:
+                continue
+            name = f"v(xdut.rbl{bit})"
+            if name not in vectors:
+                raise ValueError(f"the raw file has no {name}")
+            volts = float(np.min(vectors[name][inside]))
+            if volts < lowest[0]:
+                lowest = (volts, f"rbl{bit} in the read of word {address} at {edge:.2f} ns")
+    if not np.isfinite(lowest[0]):
+        raise ValueError("the sequence reads no 0")
+    return lowest
+
+
 def measure(vectors, cycles, vdd, bits=stimulus.BITS):
     """Figures in ns and V from a raw file of one run of the access sequence."""
     for name in ["time", "v(clk)", "v(xdut.ren)"] + [f"v(q{bit})" for bit in range(bits)] + [f"v(xdut.rbl{bit})" for bit in range(bits)]:

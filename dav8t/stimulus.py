@@ -40,6 +40,7 @@ class Cycle:
     measured: bool = False         # inside the window that a bench integrates
     reset: bool = False
     strobe_in_high: bool = True    # Q is also checked before this read's falling edge
+    edge_timed: bool = False       # inputs launched at a setup or hold limit
 
 
 def write(address, data, **options):
@@ -61,16 +62,27 @@ def checkerboard(word):
 # SEQUENCES
 
 def macro_rw():
-    cycles = [write(word, checkerboard(word)) for word in range(WORDS)]
+    # The function run also carries the edge cases. The checkerboard goes to
+    # every word and an idle cycle at A = 0 follows the write of word 15.
+    # Then each word takes the inverse and word i+2 is read, so a write
+    # wordline that strays onto row i+2 writes the inverse into the word read
+    # next. In the first half each write has its inputs at the setup limits
+    # and each read at the hold limit, in the second half the other way
+    # round. Last, every word is read in turn, each after a read of the
+    # opposite value.
+    setup = dict(launch_ns=PERIOD_NS - SETUP_NS, enable_launch_ns=PERIOD_NS - ENABLE_SETUP_NS, edge_timed=True)
+    hold = dict(launch_ns=HOLD_NS, edge_timed=True)
+    cycles = [write(word, checkerboard(word)) for word in range(WORDS)] + [idle()]
     for word in range(WORDS):
-        cycles += [write(word, ~checkerboard(word)), read((word + 2) % WORDS)]
+        write_timing, read_timing = (setup, hold) if word < WORDS // 2 else (hold, setup)
+        cycles += [write(word, ~checkerboard(word), **write_timing), read((word + 2) % WORDS, **read_timing)]
     return cycles + [read(word) for word in range(WORDS)]
 
 
 def power():
-    # Preloading the inverse makes every measured write flip all 16 cells of
-    # its word and toggle all 32 write bitlines.
-    cycles = [write(word, ~checkerboard(word)) for word in range(WORDS)]
+    # The inverse is preloaded (PRELOADS), so every measured write flips all
+    # 16 cells of its word and toggles all 32 write bitlines.
+    cycles = []
     for word in range(WORDS):
         cycles += [write(word, checkerboard(word), measured=True), read(word, measured=True)]
     return cycles
@@ -85,26 +97,21 @@ def access():
 
 
 def standby():
-    # After one read the clock stops low for 200 ns with EN low. The first
-    # write after the stop is launched late so that EN stays low throughout.
+    # Every cell starts at 0, and word 12 is written 0 and read, then the
+    # clock stops low for 200 ns with EN low. Then every word is written 1,
+    # word 3 is read and the clock stops again. The first write after a stop
+    # is launched late so that EN stays low throughout.
     stop = dict(low_ns=STANDBY_STOP_NS, measured=True)
     late = dict(launch_ns=STANDBY_STOP_NS + LAUNCH_NS)
-    cycles = [write(word, FULL) for word in range(WORDS)] + [read(3), idle(**stop)]
-    cycles += [write(0, 0, **late)] + [write(word, 0) for word in range(1, WORDS)] + [read(12), idle(**stop)]
+    cycles = [write(12, 0), read(12), idle(**stop)]
+    cycles += [write(0, FULL, **late)] + [write(word, FULL) for word in range(1, WORDS)] + [read(3), idle(**stop)]
     return cycles
 
 
 def standby_windows():
-    """STANDBY_TAIL_NS of each stopped clock, ending STANDBY_GUARD_NS before the inputs move again; ones first, then zeros."""
+    """STANDBY_TAIL_NS of each stopped clock, ending STANDBY_GUARD_NS before the inputs move again; zeros first, then ones."""
     return [(name, end - STANDBY_GUARD_NS - STANDBY_TAIL_NS, end - STANDBY_GUARD_NS)
-            for name, (start, end) in zip(("ones", "zeros"), windows(sequence("standby")))]
-
-
-def keeper_hold():
-    # Word 0 holds 0 in every column and the other 15 words hold 1, the most
-    # leakage a column reading 0 can see. The read of word 0 is held high 2 us.
-    cycles = [write(word, FULL) for word in range(1, WORDS)] + [write(0, 0)]
-    return cycles + [read(5), read(0, high_ns=2000.0, measured=True), read(0)]
+            for name, (start, end) in zip(("zeros", "ones"), windows(sequence("standby")))]
 
 
 def edge_race():
@@ -160,8 +167,12 @@ def reset_write():
     return cycles
 
 
-SEQUENCES = {"macro_rw": macro_rw, "power": power, "access": access, "standby": standby, "keeper_hold": keeper_hold,
+SEQUENCES = {"macro_rw": macro_rw, "power": power, "access": access, "standby": standby,
              "edge_race": edge_race, "clock_sweep": clock_sweep, "reset_write": reset_write}
+
+# Words that a bench takes from initial conditions instead of writes. Every
+# other cell starts at 0.
+PRELOADS = {"power": lambda: {word: ~checkerboard(word) & FULL for word in range(WORDS)}}
 
 
 # TIMING
@@ -285,16 +296,64 @@ def include(cycles, name, extracted=True):
     # metastable point, and their flip during reset stopped the step control
     # at ss. A nodeset did not hold them, so every cell starts from q = 0 by
     # an initial condition.
-    lines += [f".ic v({storage_node(column, row, 'q', extracted)})=0 v({storage_node(column, row, 'qb', extracted)})={{vdd}}"
-              for column in range(BITS) for row in range(WORDS)]
+    preload = PRELOADS[name]() if name in PRELOADS else {}
+    for column in range(BITS):
+        for row in range(WORDS):
+            one = bool(preload.get(row, 0) >> column & 1)
+            lines.append(f".ic v({storage_node(column, row, 'q', extracted)})={'{vdd}' if one else 0} "
+                         f"v({storage_node(column, row, 'qb', extracted)})={0 if one else '{vdd}'}")
+    if preload:
+        # The check rests on the first window's start, where the preloaded
+        # words are first written.
+        lines += preload_check(preload, lambda column, row, node: storage_node(column, row, node, extracted))
+        lines.append(f"vstart start 0 PWL(0 0 {windows(cycles)[0][0] - 0.5:.4f}n 0 {windows(cycles)[0][0] - 0.49:.4f}n 1)")
     for number, (start, end) in enumerate(windows(cycles)):
         lines.append(f".param window{number}_start={start:.4f}n window{number}_end={end:.4f}n")
     if name == "standby":
         lines += [f".save v({node})" for node in storage_nodes(extracted)]
-    if name == "edge_race":
+    if name in ("edge_race", "macro_rw"):
         lines += [f".save v(xdut.{line}{bit})" for line in ("wbl", "wblb") for bit in range(BITS)]
         lines += [f".save v({node})" for node in written_nodes(cycles, extracted)]
     return "\n".join(lines) + "\n"
+
+
+# PRELOAD CHECK
+
+def preload_check(words, node, band=0.05):
+    """One source a word that counts its storage nodes more than band of VDD from their rail, for the data
+    in words (every other word at 0), and their sum at v(preload) once v(start) is high."""
+    lines = []
+    for row in range(WORDS):
+        terms = []
+        for column in range(BITS):
+            q, qb = f"v({node(column, row, 'q')})", f"v({node(column, row, 'qb')})"
+            low, high = f"{{{band}*vdd}}", f"{{{1 - band}*vdd}}"
+            one = bool(words.get(row, 0) >> column & 1)
+            terms += [f"({q} < {high})", f"({qb} > {low})"] if one else [f"({q} > {low})", f"({qb} < {high})"]
+        lines.append(f"bword{row} off{row} 0 v = " + " + ".join(terms[:4]))
+        lines += ["+ + " + " + ".join(terms[index:index + 4]) for index in range(4, len(terms), 4)]
+    lines.append("bpreload preload 0 v = v(start) * (" + " + ".join(f"v(off{row})" for row in range(WORDS)) + " < 0.5)")
+    return lines
+
+
+def keeper_preload():
+    """The keeper bench's stored data: word 0 at 0 and every other word at 1, by .ic, and its check. Schematic
+    names, which signoff maps onto the extracted array."""
+    words = {row: FULL for row in range(1, WORDS)}
+
+    def node(column, row, name):
+        return f"xarray.xc{column}.xb{row}.{name}"
+
+    lines = ["* Generated by python3 -m dav8t.stimulus keeper_hold; edit dav8t/stimulus.py, not this file.", ""]
+    for column in range(BITS):
+        settings = []
+        for row in range(WORDS):
+            one = bool(words.get(row, 0) >> column & 1)
+            settings += [f"v({node(column, row, 'q')})={'{vdd}' if one else 0}",
+                         f"v({node(column, row, 'qb')})={0 if one else '{vdd}'}"]
+        lines += [(".ic " if index == 0 else "+ ") + " ".join(settings[index:index + 8])
+                  for index in range(0, len(settings), 8)]
+    return "\n".join(lines + preload_check(words, node)) + "\n"
 
 
 def sequence(name):
@@ -305,11 +364,17 @@ def sequence(name):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", help=", ".join(SEQUENCES))
+    parser.add_argument("bench", help=", ".join(list(SEQUENCES) + ["keeper_hold"]))
     parser.add_argument("out", type=Path, nargs="?")
     parser.add_argument("--windows", action="store_true", help="print the standby windows as arguments of dav8t.standby")
     parser.add_argument("--schematic", action="store_true", help="name storage nodes for runs with signoff sim --schematic")
     args = parser.parse_args()
+    if args.bench == "keeper_hold":
+        if args.out is None:
+            parser.error("the output file is needed")
+        args.out.parent.mkdir(parents=True, exist_ok=True)
+        args.out.write_text(keeper_preload())
+        return
     if args.windows:
         if args.bench != "standby":
             raise SystemExit("--windows serves the standby bench only")

@@ -8,7 +8,8 @@ from pathlib import Path
 
 FOLDER = re.compile(r"^(?P<corner>[a-z]+)_high_(?P<high>\d+(\.\d+)?)_low_(?P<low>\d+(\.\d+)?)$")
 FIGURES = re.compile(r"^clock_sweep (?P<corner>[a-z]+)\S*: bits_correct=(?P<correct>\d+), "
-                     r"bits_checked=(?P<checked>\d+), q_errors=(?P<errors>\d+)\s*$")
+                     r"bits_checked=(?P<checked>\d+), q_errors=(?P<errors>\d+)"
+                     r"(, stray_wordline_mv=(?P<stray>[-+0-9.eE]+))?\s*$")
 
 
 class SweepError(Exception):
@@ -22,6 +23,7 @@ class Point:
     low_ns: float
     correct: int = None
     checked: int = None
+    stray_mv: float = None
     note: str = ""
 
     @property
@@ -43,6 +45,8 @@ def read_point(log):
         if found[0]["corner"] != point.corner:
             raise SweepError(f"{log}: result of corner {found[0]['corner']}, folder of {point.corner}")
         point.correct, point.checked = int(found[0]["correct"]), int(found[0]["checked"])
+        if found[0]["stray"] is not None:
+            point.stray_mv = float(found[0]["stray"])
         if point.correct + int(found[0]["errors"]) != point.checked:
             raise SweepError(f"{log}: bits right and errors do not add up to the bits checked")
     else:
@@ -66,13 +70,15 @@ def minimum(points, phase):
 
 
 def table(points):
-    rows = ["   * - Corner\n     - High (ns)\n     - Low (ns)\n     - Clock (MHz)\n     - Bits right\n     - Result"]
+    rows = ["   * - Corner\n     - High (ns)\n     - Low (ns)\n     - Clock (MHz)\n     - Bits right\n"
+            "     - Stray wordline (mV)\n     - Result"]
     for point in sorted(points, key=lambda p: (p.corner, -p.high_ns, -p.low_ns)):
         clock = 1000.0 / (point.high_ns + point.low_ns)
         right = f"{point.correct} of {point.checked}" if point.checked is not None else "none"
         result = "pass" if point.passed else ("fail" if point.checked is not None else f"no figure: {point.note}")
+        stray = "not measured" if point.stray_mv is None else f"{point.stray_mv:.0f}"
         rows.append(f"   * - {point.corner}\n     - {point.high_ns:g}\n     - {point.low_ns:g}\n     - {clock:.0f}\n"
-                    f"     - {right}\n     - {result}")
+                    f"     - {right}\n     - {stray}\n     - {result}")
     return ".. list-table::\n   :header-rows: 1\n\n" + "\n".join(rows) + "\n"
 
 
@@ -96,6 +102,11 @@ def main(arguments=None):
             least = minimum(mine, phase)
             print(f"{corner} minimum {phase[:-3]} phase: {'not found' if least is None else f'{least:g} ns'}")
         passed = [point for point in mine if point.passed]
+        even = [point for point in passed if point.high_ns == point.low_ns]
+        if even:
+            fastest = min(even, key=lambda p: p.high_ns)
+            print(f"{corner} fastest passing 50% clock: {500.0 / fastest.high_ns:.0f} MHz "
+                  f"(stray wordline {'not measured' if fastest.stray_mv is None else f'{fastest.stray_mv:.0f} mV'})")
         if passed:
             fastest = min(passed, key=lambda p: p.high_ns + p.low_ns)
             print(f"{corner} fastest passing run: high {fastest.high_ns:g} ns, low {fastest.low_ns:g} ns, "

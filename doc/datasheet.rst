@@ -72,7 +72,9 @@ is low. At the rising edge the latches close. A read raises ``ren``, which
 turns the precharge off, opens the read wordline of the addressed row and opens
 the output latches. A write raises ``wen``, which opens the write wordline
 onto write bitlines that already carry the new data. At the falling edge the
-wordline closes, the output latch holds Q and the precharge turns on again.
+wordline closes and the output latch holds Q. The precharge turns on again
+only once ``ren`` has fallen at the far end of the decoder as well, so that no
+read port is still open while the read bitlines are pulled up.
 
 The latches for A, EN and WE take a new value only after ``ren`` and ``wen``
 have fallen at the far end of the decoder, so that no other row's wordline can
@@ -95,6 +97,9 @@ the address and write data latches take zeros in each low phase, once both
 far-end returns have fallen, whatever A and D carry. CLK must therefore run
 for at least one low phase while RST_N is low. The word being written when
 reset falls is undefined. The release of RST_N has the setup and hold of EN.
+If RST_N is released while CLK is low and EN and WE are low, the write data
+latches may take D instead of zeros. The write bitlines then hold a known
+word until the next write sets them.
 
 The ``reset_write`` bench lets RST_N fall 0.3 and 0.05 ns before the edge
 of a write of word 5 and 0.1, 0.3, 1.0 and 2.5 ns after it, and reads three
@@ -125,16 +130,20 @@ rising edge of CLK.
      - Run
    * - Setup of A and D
      - 0.6 ns
-     - ``edge_race``, inputs launched 0.6 ns before the edge;
+     - ``macro_rw``, inputs launched 0.6 ns before the edge;
        ``controller_flow``
    * - Setup of EN, WE and the release of RST_N
      - 1.2 ns
-     - ``edge_race``, EN and WE launched 1.2 ns before the edge;
+     - ``macro_rw``, EN and WE launched 1.2 ns before the edge;
        ``controller_flow`` (RST_N by timing alone)
    * - Hold of A, EN, WE, D and RST_N
      - 0.1 ns
-     - ``edge_race``, inputs launched 0.1 ns after the edge;
+     - ``macro_rw``, inputs launched 0.1 ns after the edge;
        ``controller_flow`` (minimum input delay)
+   * - Hold of Q after a read's rising edge
+     - Q_HOLD_FF
+     - ``macro_rw`` at ff, 1.32 V, 85 C: earliest fall of a Q that held 1
+       through 90% of VDD, from CLK at the pin
 
 EN and WE need the longer setup because they select the write data latches
 before the edge as well as the enables. The routed controller meets these
@@ -144,7 +153,11 @@ with a 5% derate, with a worst slack of 0.115 ns and no routing violation
 output of a kit flip-flop at the fast corner, so a processor's flip-flops can
 drive the pins directly: the kit's standard-cell Liberty at the fast corner
 (1.32 V, -40 C) gives ``sg13g2_dfrbpq_1`` at least 0.106 ns from clock to Q,
-at its sharpest clock and lightest load.
+at its sharpest clock and lightest load. The hold of D at the write data
+latches is timed with CLK driven by a kit buf_4, as in the benches, so the
+clock edge at the pin must be no slower than that of a buf_4 into the pin.
+From the kit's slow Liberty the hold of D runs out at an edge of about 270 ps
+(20 to 80%).
 
 Clock phases
 ~~~~~~~~~~~~

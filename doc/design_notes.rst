@@ -263,9 +263,68 @@ Access run stopped at tt, -40 C, 1.32 V
 
 In ``make plots`` on 2026-12-25 the ``access`` bench at tt, -40 C, 1.32 V
 stopped 105.8 ns into the run with "timestep too small" at an inner node of
-the bench's clock buffer (a kit buf_4), 0.85 ns after a rising edge. The
-deck's copy, run by hand with ``gmin=1e-15`` and ``abstol=1e-13`` as in
-``edge_race``, stopped at the same point. The point is outside the corners
-that CI runs, and the same bench ran through at tt, -40 C, at 1.08 and 1.2 V
-and at ff, -40 C, 1.32 V. It is not repaired: the curve of access against
-supply leaves the point out and says so, and ``dav8t.plots`` lists it.
+the bench's clock buffer (a kit buf_4), 0.85 ns after a rising edge, in a
+steady high phase. Copies of that deck were run by hand. With
+``gmin=1e-15`` and ``abstol=1e-13`` it stopped at the same time point, and
+with 1 Tohm from that node and from ``clk`` to ground it stopped there too.
+With ``reltol=1e-4`` it ran through in 582 CPU seconds, and with a 1 pS shunt
+on every node (``rshunt=1e12``) in 328 seconds, the cost of a normal run.
+The two gave an access of 0.572 and 0.575 ns. A conductance that ngspice's
+gmin does not add was missing somewhere in the circuit, most likely on a
+node held only by channels that are off at -40 C, and the node that ngspice
+names is only where the step failed. We did not find which node it was. The
+access deck now sets ``rshunt=1e12``, and the curve has the point again.
+
+Wordlines closed slowly
+-----------------------
+
+The decoder's close path was sized as untimed: a 0.7 um pull-up on the
+enable line, a 0.3 um enable NMOS in the row gate and a 0.5 um PMOS in the
+driver. At ss, 1.08 V the read wordline fell 0.80 ns after ``ren``, and the
+precharge, which turned on with ``ren``, fought every open read port of a
+column reading 1 for that time. The first resizing from the plan (enable
+PMOS 3.0 um, row enable NMOS 1.0 um, driver PMOS 1.6 um) closed in 0.34 ns
+on the ``decoder`` bench at ss but slowed the opening edge from 0.325 to
+0.444 ns, because the enable line and the row gate's output carry the added
+gates. A sweep of eight variants on the same bench settled on an enable input
+of 5.0/4.0 um, a row enable NMOS of 0.8 um, a driver of 1.4/1.3 um and a
+wordline NMOS of 2.4 um: 0.335 ns to open and 0.311 ns to close on the bench,
+and 0.338 and 0.316 ns in the macro at ss. The precharge gate is now ``ren``
+OR REN_FAR, so it turns on only once the replica wordline has closed, and
+its ``ren`` NMOS is 1.2 um so that it still turns the precharge off ahead of
+a faster opening wordline (26 ps of lead at ff).
+
+Write wordline slow to close behind the and3_1
+----------------------------------------------
+
+With the new decoder the write enable input is 9 um of gate, and the and3_1
+that synthesis put on ``wen`` took 177 ps to fall at ss (10 to 90%), against
+73 ps for ``ren`` from its buf_8. The write wordline closed 0.376 ns after
+``wen`` in ``macro_rw`` at ss, over the 0.35 ns row, although it closed
+earlier after CLK than the read wordline. A skewed write enable input alone
+(NMOS 1.5 um, PMOS 6.0 um) reached 0.349 ns and slowed the opening by
+0.1 ns, in a copy of the deck run by hand. ``wen`` now leaves the controller
+through a hand-placed and3_2.
+
+Lost keeper not caught at fs in 2 us
+------------------------------------
+
+The keeper hold moved to a block-level deck. With the keeper removed from a
+copy of the sense, Q flipped at 0.96 us at ff, 1.32 V, but at fs, 1.08 V the
+bitline was still above the trip point when the 2 us hold ended and Q flipped
+110 ns after ``ren`` fell. The old whole-macro deck held 2 us too and was not
+run without the keeper. The hold is now 4 us, and the copy without the keeper
+gives 16 errors at fs at both supplies.
+
+Write data latches held twice
+-----------------------------
+
+The controller drew 125.2 uW of the macro's 285.0 uW at tt. A copy of the
+``controller_power`` deck with one supply per group of cells, run by hand at
+tt, gave 32.1 uW in the 16 data latches, 15.1 uW in their hold multiplexers
+and 10.9 uW in the two buffers that drive the multiplexers' selects with
+data_hold, which falls ahead of every write and rises again after it. The data
+latches already hold through their gated clocks, so the multiplexers only
+kept a latch's value against a dip of data_hold in the low phase, when every
+wordline is closed. They are removed with their select buffers, which also
+takes 200 transistors out of every whole-macro run.

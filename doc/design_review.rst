@@ -302,3 +302,210 @@ its findings, with its hand estimates from typical standard-cell figures.
      - ``reset_write`` at tt and ss, -40 C, run by hand on 2026-12-25 (RST_N
        from 0.3 ns before to 2.5 ns after the edge, 384 of 384 bits right);
        ``controller`` bench on the model.
+
+Review of the signed-off macro
+------------------------------
+
+The signed-off macro was read again as at a design review, with its access
+waveforms at ss and tt and its function runs, and the CI run was timed. Rows
+X1 to X5 are its findings, each shown by a run at commit b430841. Rows P1,
+P2 and P4 come from a fresh reading of the plan for the work beyond the
+specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - In ``access`` at ss, 1.08 V, the read wordline fell 0.80 ns after
+       ``ren`` against 0.336 ns for the opening edge, so a 50% clock ran at
+       200 MHz at most at ss, -40 C. The precharge turned on as ``ren``
+       fell, so every column reading 1 conducted through its precharge
+       device and the still-open read port for about 0.8 ns.
+     - Serious
+     - The close path is sized as a timed path (enable input 5.0/4.0 um,
+       row gate enable NMOS 0.8 um, driver PMOS 1.4 um, wordline NMOS
+       2.4 um), and ``wen`` leaves the controller through an and3_2. The
+       precharge gate is ``ren`` OR REN_FAR, so the precharge block has a
+       REN_FAR port and turns on only once the read wordline has closed.
+     - ``macro_rw`` at every corner: rows read_wordline_close and
+       write_wordline_close (at most 0.35 ns), precharge_open_order and
+       precharge_close_order (at least 0 ns). ``make clock-sweep`` at a 50%
+       clock (datasheet).
+   * - X2
+     - Power was 285.0 uW against 300 uW, 125.2 uW of it in the controller.
+     - Serious for margin
+     - The precharge overlap is gone (X1), and the 16 hold multiplexers of
+       the write data latches and their two select buffers are removed,
+       since those latches already hold through their gated clocks.
+     - ``power`` at tt (row average_power); ``controller_power`` and a copy
+       of the power deck with one supply per block, run by hand (design
+       notes).
+   * - X3
+     - ``access`` at tt, -40 C, 1.32 V stopped with a timestep too small at
+       105.8 ns, in a steady high phase.
+     - Minor
+     - A 1 pS shunt on every node of the access deck (rshunt). Changing
+       gmin and abstol left the failure at the same time point.
+     - ``access`` at that point in ``make plots`` (datasheet curve).
+   * - X4
+     - The datasheet gave no hold time for Q.
+     - Minor
+     - ``dav8t.readback`` measures the earliest fall of a Q that held 1
+       through 90% of VDD after a read's rising edge at the CLK pin, and
+       the datasheet states it at ff.
+     - ``macro_rw`` at every corner (figure q_hold_ns).
+   * - X5
+     - ``.ci/run`` took 270 CPU minutes on 8 cores, so a 2-core machine
+       would not end inside CI's 120 minutes.
+     - Serious for the project
+     - ``edge_race`` is folded into ``macro_rw``, the keeper hold runs on a
+       block-level deck, ``read_path`` runs at ss, -40 C only, and the
+       rows of the close path and of read-0 margin ride on ``macro_rw``.
+     - The CPU time of ``.ci/run`` in the README, and ``ci_time`` in
+       ``signoff/pending`` while it is over.
+   * - P1
+     - A faster close alone does not give 333 MHz, because the address
+       latches still wait for the far-end returns.
+     - Serious
+     - The target is 250 MHz at ss, -40 C with the returns kept. The third
+       predecode input that would let the latches open at the falling edge
+       is not built, and ``signoff/pending`` lists it.
+     - ``make clock-sweep`` at a 50% clock, with the stray wordline of each
+       run (datasheet).
+   * - P2
+     - A precharge released by REN_FAR alone would let go about 0.15 ns
+       after the wordline opens and add about 0.25 ns to access.
+     - Serious
+     - The gate is ``ren`` OR REN_FAR, so ``ren`` alone still turns the
+       precharge off on the opening edge.
+     - ``macro_rw`` at every corner (rows precharge_open_order and
+       precharge_close_order, both edges), ``access`` at ss.
+   * - P4
+     - The plan's additions do not fit the CPU budget.
+     - Serious
+     - Rows that share a corner and a sequence share one whole-macro run,
+       and the CPU item stays pending while over.
+     - As X5.
+
+Review of the close-path change
+-------------------------------
+
+The change of X1, with the bench changes of X5, was reviewed before it was
+built by one reviewer who had only the specification and the changed plan.
+It ran small decks of its own on the kit's devices (a decoder row with its
+enable line, replica and wordline load, the precharge gate, one read
+bitline). Rows H1 to H5 are its findings and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The planned sizes (enable PMOS 3.0 um, row enable NMOS 1.0 um,
+       driver PMOS 1.6 um) slowed the opening edge from 0.368 to 0.488 ns
+       at ss, -40 C in the reviewer's deck, because the enable line and the
+       row gate's output carry more gate.
+     - Serious
+     - The close path was sized by a sweep of the ``decoder`` bench at ss
+       (eight variants) with the enable NMOS widened with its PMOS. The
+       chosen sizes give 0.335 ns for the opening and 0.311 ns for the
+       close there, and the precharge gate's ``ren`` NMOS is 1.2 um.
+     - ``access`` at ss (ren_to_rwl_ns 0.338 ns, access 1.214 ns at -40 C,
+       run by hand); ``macro_rw`` (precharge_open_order at ff).
+   * - H2
+     - The planned sizes missed the 0.35 ns close at ss (0.371 ns).
+     - Serious
+     - Wider enable input and driver (H1). The read wordline then closed
+       in 0.316 ns at ss. The write wordline closed in 0.376 ns behind the
+       and3_1 on ``wen``, whose falling edge took 177 ps, so ``wen`` now
+       leaves through an and3_2.
+     - ``macro_rw`` at every corner (rows read_wordline_close and
+       write_wordline_close).
+   * - H3
+     - A keeper hold only as long as the bitline needs to settle against
+       the keeper no longer fails on a lost keeper.
+     - Serious
+     - The hold moved to a block-level deck (decoder, array, precharge,
+       sense, Q loads) and is 4 us long. Without the keeper Q flipped at
+       0.96 us at ff, 1.32 V and at 2.11 us at fs, 1.08 V, so 2 us, the old
+       length, would have missed it at fs.
+     - ``keeper_hold`` at ff and fs, 1.08 and 1.32 V (row keeper_hold); a
+       copy without the keeper, run by hand, gave 16 errors at fs, 1.08 and
+       1.32 V.
+   * - H4
+     - A preload by initial conditions that names a node that does not
+       exist is ignored by ngspice with no error.
+     - Minor
+     - The keeper deck counts, per word, the storage nodes more than 5% of
+       VDD from their rail, and its figure rests on a measure that finds
+       nothing unless every count is zero. The power and standby benches
+       still write their words rather than preload them.
+     - ``keeper_hold`` (a copy with one cell preloaded wrong, run by hand,
+       gave no figure).
+   * - H5
+     - The bench changes as planned still came to 178 to 199 CPU minutes.
+     - Minor
+     - The close and precharge rows and the read-0 margin ride on
+       ``macro_rw`` rather than on extra ``access`` runs, so ``access`` runs
+       at tt and ss only.
+     - As X5.
+
+Review of the controller's write-data change
+--------------------------------------------
+
+The removal of the data latches' hold multiplexers and the and3_2 on ``wen``
+were reviewed before they were built, by one reviewer who had only the
+specification and the changed plan. It read the kit's Liberty and ran Icarus
+benches of its own on a gate model of the changed controller (directed cases
+and 7 random runs of 4000 cycles with EN and WE skewed by up to 200 ps). No
+word was written wrong and wdata was never unknown after reset. Rows G1 to
+G4 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Without the multiplexer the hold of D at the data latches rests on
+       the clock edge at the CLK pin. From Liberty, the slack at the slow
+       corner reaches zero with a CLK edge of about 270 ps (20 to 80%).
+     - Minor
+     - The SDC drives CLK from a buf_4, as the benches do, and the
+       datasheet asks for a CLK edge no slower than that.
+     - ``controller_flow`` (row controller_slack, hold at both corners).
+   * - G2
+     - A release of RST_N while CLK is low, with EN and WE low, can leave
+       the write data latches holding D instead of zeros.
+     - Minor
+     - None in the logic. wdata is known either way and every write sets
+       it, so the datasheet says so.
+     - ``controller`` reset test on the RTL and the gate netlist (row
+       controller_reset).
+   * - G3
+     - The controller's comments still described the removed multiplexers.
+     - Minor
+     - The comments now say that a dip of data_hold in the low phase can
+       load D, which moves only the write bitlines.
+     - Read of rtl/dav8t_ctrl.sv.
+   * - G4
+     - D now reaches the closed latches' D pins, so the saving is less than
+       the removed cells' share.
+     - Minor
+     - The saving is quoted from the power run.
+     - ``power`` and ``controller_power`` at tt.

@@ -27,14 +27,15 @@ set_input_delay -clock clk -clock_fall -fall -max 0.85 -add_delay $returns
 set_input_delay -clock clk -clock_fall -fall -min 0.2 -add_delay $returns
 
 # KEEPER LOOPS
-# A1 of each hold multiplexer carries its own latch's Q back to D, which only
-# holds the stored value, so no data passes that way.
+# A1 of each hold multiplexer of A, EN and WE carries its own latch's Q back
+# to D, which only holds the stored value, so no data passes that way.
 set_false_path -through [get_pins {*hold_cell/A1 *_hold/A1}]
 
 # DATA LATCH ENABLES
 # The OR gates ahead of the data latches' gates are latch enables, not clock
-# gates. data_hold may move in the low phase, when it only opens a latch onto
-# the value that its multiplexer already holds, so no gating check applies.
+# gates. data_hold may dip in the low phase, when every wordline is closed and
+# a latch that opens onto D moves only the write bitlines, so no gating check
+# applies.
 set_disable_inferred_clock_gating [get_cells {clock_data_low_driver clock_data_high_driver}]
 
 # DERATE
@@ -44,11 +45,11 @@ set_timing_derate -late 1.05
 # DRIVERS AND LOADS
 # Inputs come from a processor's flip-flops through a buf_4, as in the
 # benches. Each load is the gate charge of the input stages over a full swing
-# (pin_load bench at tt: 21.8 fF on ren, 4.7 on wen, 2.0 on an address bit,
+# (pin_load bench at tt: 38.1 fF on ren, 13.8 on wen, 2.0 on an address bit,
 # 1.2 on a data bit) plus the wire that spice/dav8t.spice estimates, rounded
-# up.
+# up. The buf_4 on CLK sets the clock edge that the hold of D is timed with.
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
-set_load 0.035 [get_ports ren]
-set_load 0.010 [get_ports wen]
+set_load 0.051 [get_ports ren]
+set_load 0.019 [get_ports wen]
 set_load 0.007 [get_ports {addr[*]}]
 set_load 0.0065 [get_ports {wdata[*]}]

@@ -8,8 +8,8 @@ proc hand_placed_cells { } {
       lappend cells $inst
     }
   }
-  if { [llength $cells] != 53 } {
-    error "expected 53 hand-placed latches, multiplexers and drivers, found [llength $cells]"
+  if { [llength $cells] != 36 } {
+    error "expected 36 hand-placed latches, multiplexers and drivers, found [llength $cells]"
   }
   return $cells
 }
@@ -18,7 +18,7 @@ proc preserve_cells { state } {
   foreach inst [hand_placed_cells] {
     $inst setDoNotTouch $state
   }
-  puts "dont_touch $state on 53 hand-placed cells"
+  puts "dont_touch $state on 36 hand-placed cells"
 }
 
 # SUPPLY PINS

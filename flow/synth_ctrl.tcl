@@ -21,19 +21,20 @@ opt_merge -share_all
 opt_clean -purge
 
 # CHECKS
-# Twenty-two low-transparent input latches, each behind its hold multiplexer,
-# the buf_8 on ren, a buf_4 and two or2 clock drivers, two buf_4 select
-# drivers for the data latches, three buf_2 reset drivers, no flip-flop and
-# no generic cell.
+# Twenty-two low-transparent input latches, the six of A, EN and WE behind
+# their hold multiplexers, the buf_8 on ren and the and3_2 on wen, a buf_4
+# and two or2 clock drivers, three buf_2 reset drivers, no flip-flop and no
+# generic cell.
 check -assert
 select -assert-none {t:$*}
 select -assert-count 22 t:sg13g2_dl*
 select -assert-count 22 t:sg13g2_dllrq_1
-select -assert-count 22 t:sg13g2_mux2_1
+select -assert-count 6 t:sg13g2_mux2_1
 select -assert-count 0 t:sg13g2_df*
 select -assert-count 0 t:sg13g2_lgcp_1
 select -assert-count 1 t:sg13g2_buf_8
-select -assert-count 3 t:sg13g2_buf_4
+select -assert-count 1 t:sg13g2_buf_4
+select -assert-count 1 t:sg13g2_and3_2
 select -assert-count 2 t:sg13g2_or2_2
 select -assert-count 3 t:sg13g2_buf_2
 stat -liberty $liberty

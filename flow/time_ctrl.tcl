@@ -19,7 +19,7 @@ set masters {
   {^clock_control_driver$} sg13g2_buf_4
   {^clock_data_(low|high)_driver$} sg13g2_or2_2
   {^reset_(address|data_low|data_high)_driver$} sg13g2_buf_2
-  {^data_select_(low|high)_driver$} sg13g2_buf_4
+  {^write_driver$} sg13g2_and3_2
 }
 set kept 0
 foreach inst [[ord::get_db_block] getInsts] {
@@ -33,10 +33,10 @@ foreach inst [[ord::get_db_block] getInsts] {
     }
   }
 }
-if { $kept != 53 } {
-  error "found $kept of the 53 hand-placed cells"
+if { $kept != 36 } {
+  error "found $kept of the 36 hand-placed cells"
 }
-puts "hand-placed cells: 53 kept, each dont_touch on its own master"
+puts "hand-placed cells: 36 kept, each dont_touch on its own master"
 
 # REPORTS
 check_setup -verbose

@@ -56,11 +56,10 @@ module dav8t_ctrl (
   // Three drivers take the latches, eight at most each, as Liberty's fanout
   // limit asks. The data latches' drivers are OR gates with data_hold, so
   // those latches see no clock edge in cycles that ask for no write, which
-  // saves most of the clock's power. The hold multiplexers keep the value
-  // too, so a data_hold that moves in the low phase only opens a latch onto
-  // the value that it holds. The flow builds no clock tree of its own, because the tree's
-  // levels delayed the latches enough to need a hold buffer on every input.
-  // The drivers are kept, or synthesis would merge them into one.
+  // saves most of the clock's power. The flow builds no clock tree of its
+  // own, because the tree's levels delayed the latches enough to need a hold
+  // buffer on every input. The drivers are kept, or synthesis would merge
+  // them into one.
   logic [2:0] latch_clock;
 
   (* keep *) sg13g2_buf_4 clock_control_driver   (.A(CLK), .X(latch_clock[0]));
@@ -108,15 +107,18 @@ module dav8t_ctrl (
 
   // WORDLINE ENABLES
   // ren loads the decoder, the precharge, sixteen sense latches and the wire
-  // across the macro, so it leaves through a buf_8. wen loads the decoder
-  // alone, where a buffer would only add its delay to both edges.
+  // across the macro, so it leaves through a buf_8. wen loads the decoder's
+  // write enable input, whose close path is sized for 0.35 ns, so it leaves
+  // through an and3_2, which gives its falling edge the drive that the
+  // synthesised and3_1 lacked.
   assign read_gate = CLK & enable_latch & ~write_latch;
-  assign wen       = CLK & enable_latch & write_latch;
 
 `ifdef SYNTHESIS
-  sg13g2_buf_8 read_driver (.A(read_gate), .X(ren));
+  sg13g2_buf_8  read_driver  (.A(read_gate), .X(ren));
+  sg13g2_and3_2 write_driver (.A(CLK), .B(enable_latch), .C(write_latch), .X(wen));
 `else
   assign ren = read_gate;
+  assign wen = CLK & enable_latch & write_latch;
 `endif
 
   // WRITE DATA
@@ -131,19 +133,12 @@ module dav8t_ctrl (
   assign data_hold = returns_high | (~(EN & WE) & RST_N);
 
 `ifdef SYNTHESIS
-  // Liberty allows a fanout of 8, so each half of the data latches has its
-  // own select driver. The twin drivers are kept, or synthesis would merge
-  // them back into one.
-  logic [1:0]  data_select;
-  logic [15:0] data_next;
-
-  (* keep *) sg13g2_buf_4 data_select_low_driver  (.A(data_hold), .X(data_select[0]));
-  (* keep *) sg13g2_buf_4 data_select_high_driver (.A(data_hold), .X(data_select[1]));
-
+  // The data latches hold through their gated clocks alone. A data_hold that
+  // dips in the low phase, when EN and WE move apart, can open them onto D
+  // while every wordline is closed, which moves the write bitlines and
+  // nothing else, so they carry no hold multiplexer.
   for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : data_bits
-    sg13g2_mux2_1 hold_cell (.A0(data_in[bit_index]), .A1(wdata[bit_index]),
-                             .S(data_select[bit_index / 8]), .X(data_next[bit_index]));
-    sg13g2_dllrq_1 latch_cell (.D(data_next[bit_index]), .GATE_N(latch_clock[1 + bit_index / 8]),
+    sg13g2_dllrq_1 latch_cell (.D(data_in[bit_index]), .GATE_N(latch_clock[1 + bit_index / 8]),
                                .RESET_B(1'b1), .Q(wdata[bit_index]));
   end
 `else

@@ -20,27 +20,37 @@ XMNB mid B   VSS VSS sg13_lv_nmos w=1.40u l=0.13u  ; as XMNA
 
 * ENABLE INPUT
 * The pin drives the active-low enable line directly, so that the path to a
-* wordline has four stages. Most of the pin's capacitance goes to the NMOS,
-* which opens the wordlines.
+* wordline has four stages on both edges. The line carries 17 row gates.
 .subckt dav8t_decoder_enable IN LINE VDD VSS
-XMP  LINE IN VDD VDD sg13_lv_pmos w=0.70u l=0.13u  ; closes the wordlines, not timed
-XMN  LINE IN VSS VSS sg13_lv_nmos w=1.50u l=0.13u  ; about 55 fF of line, pin under 5 fF
+XMP  LINE IN VDD VDD sg13_lv_pmos w=5.00u l=0.13u  ; closes the wordlines, line up in about 80 ps at ss
+XMN  LINE IN VSS VSS sg13_lv_nmos w=4.00u l=0.13u  ; opens them, sized with MP so the opening stays at 0.335 ns
 .ends dav8t_decoder_enable
+
+* WRITE ENABLE INPUT
+* The write wordlines' opening is not timed against access, so the NMOS is
+* small. That keeps the wen load and the fight on wen's falling edge down,
+* and a slower opening keeps an unselected write wordline at 29 mV at ss
+* where the read enable's sizes gave 81 mV with A at its setup limit.
+.subckt dav8t_decoder_write_enable IN LINE VDD VSS
+XMP  LINE IN VDD VDD sg13_lv_pmos w=5.00u l=0.13u  ; closes the write wordlines in 0.335 ns at ss
+XMN  LINE IN VSS VSS sg13_lv_nmos w=2.00u l=0.13u  ; half the read enable's, opens them
+.ends dav8t_decoder_write_enable
 
 * ROW GATE AND DRIVER
 * The enable device sits next to the output, so that the selected row's stack
-* is already charged when the enable line falls.
+* is already charged when the enable line falls. Both edges are timed: the
+* close bounds the low phase and the precharge waits for it.
 .subckt dav8t_decoder_row PA PB ENB WL VDD VSS
 XMPA nora PA   VDD  VDD sg13_lv_pmos w=2.00u l=0.13u  ; wide, loads only the untimed predecode line
 XMPB norb PB   nora VDD sg13_lv_pmos w=2.00u l=0.13u  ; as XMPA
 XMPE nor  ENB  norb VDD sg13_lv_pmos w=1.20u l=0.13u  ; 17 on the enable line, sets its load
 XMNA nor  PA   VSS  VSS sg13_lv_nmos w=0.30u l=0.13u  ; minimum, only holds an unselected row
 XMNB nor  PB   VSS  VSS sg13_lv_nmos w=0.30u l=0.13u  ; as XMNA
-XMNE nor  ENB  VSS  VSS sg13_lv_nmos w=0.30u l=0.13u  ; minimum, closing is not timed
-XMP1 drv  nor  VDD  VDD sg13_lv_pmos w=0.50u l=0.13u  ; closing edge only
-XMN1 drv  nor  VSS  VSS sg13_lv_nmos w=1.00u l=0.13u  ; skewed for the opening edge
+XMNE nor  ENB  VSS  VSS sg13_lv_nmos w=0.80u l=0.13u  ; starts the close, wider only loads the enable line
+XMP1 drv  nor  VDD  VDD sg13_lv_pmos w=1.40u l=0.13u  ; closing edge into the wordline inverter
+XMN1 drv  nor  VSS  VSS sg13_lv_nmos w=1.30u l=0.13u  ; opening edge, against the wider XMP1
 XMP2 WL   drv  VDD  VDD sg13_lv_pmos w=3.20u l=0.13u  ; about 25 fF of wordline at fanout 3
-XMN2 WL   drv  VSS  VSS sg13_lv_nmos w=2.00u l=0.13u  ; holds an unselected line against its drawn neighbour (68 mV at ff in edge_race)
+XMN2 WL   drv  VSS  VSS sg13_lv_nmos w=2.40u l=0.13u  ; closes the wordline, holds an unselected one against its drawn neighbour
 .ends dav8t_decoder_row
 
 * ENABLE RETURNS
@@ -95,7 +105,7 @@ XHIGH3 addr3   addr2   high3 VDD VSS dav8t_decoder_predecode
 
 * ENABLE LINES
 XEREN REN ren_line_n VDD VSS dav8t_decoder_enable
-XEWEN WEN wen_line_n VDD VSS dav8t_decoder_enable
+XEWEN WEN wen_line_n VDD VSS dav8t_decoder_write_enable
 
 * COLUMN WIRES
 * 32 um each, 0.04 fF/um to ground and 0.08 fF/um to a neighbour taken as

@@ -1,11 +1,16 @@
-.subckt dav8t_precharge REN RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11
+.subckt dav8t_precharge REN REN_FAR RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11
 + RBL12 RBL13 RBL14 RBL15 VDD VSS
 
-* ENABLE BUFFER
-XMEP1 renb REN  VDD VDD sg13_lv_pmos w=0.80u l=0.13u   ; opens the precharge as ren falls
-XMEN1 renb REN  VSS VSS sg13_lv_nmos w=0.60u l=0.13u   ; closes the precharge as ren rises, the timed edge
-XMEP2 pre  renb VDD VDD sg13_lv_pmos w=4.00u l=0.13u   ; closes 16 precharge gates and wire ahead of the wordline
-XMEN2 pre  renb VSS VSS sg13_lv_nmos w=1.20u l=0.13u   ; opens the precharge, bounds the low phase with the wordline close
+* ENABLE GATE
+* The gate line is REN OR REN_FAR. ren alone turns the precharge off as it
+* rises, well before the wordline opens, and the far-end return keeps it off
+* until the read wordlines have closed, so no read port fights the precharge.
+XMEP1 mid  REN     VDD VDD sg13_lv_pmos w=1.60u l=0.13u   ; series pair, only opens the precharge
+XMEP3 renb REN_FAR mid VDD sg13_lv_pmos w=1.60u l=0.13u   ; REN_FAR falls last, so it sits next to the output
+XMEN1 renb REN     VSS VSS sg13_lv_nmos w=1.20u l=0.13u   ; closes the precharge as ren rises, the timed edge
+XMEN3 renb REN_FAR VSS VSS sg13_lv_nmos w=0.30u l=0.13u   ; minimum, holds renb once ren has fallen
+XMEP2 pre  renb    VDD VDD sg13_lv_pmos w=4.00u l=0.13u   ; closes 16 precharge gates and wire ahead of the wordline
+XMEN2 pre  renb    VSS VSS sg13_lv_nmos w=1.20u l=0.13u   ; opens the precharge once the return has fallen
 
 * PRECHARGE LINE
 * The gate line runs the width of the drawn array, 68 um at 0.12 fF/um.

@@ -59,14 +59,15 @@ def test_tolerance_around_each_rail(offset, passes):
 
 
 def test_bit_wrong_at_the_high_strobe_alone_is_wrong():
-    vectors, reads = run_of("keeper_hold")
-    edge, times, _, _ = reads[1]
+    vectors, reads = run_of("access")
+    edge, times, _, word = reads[2]
+    assert word == 0
     late = (vectors["time"] * 1e9 > times[0] - 1.0) & (vectors["time"] * 1e9 < times[0] + 1.0)
     vectors["v(q0)"][late] = VDD
 
     right, checked, wrong = readback.check(vectors, reads, VDD)
 
-    assert (right, checked) == (47, 48)
+    assert (right, checked) == (95, 96)
     assert "1.200, 0.000 V, expected 0.00 V" in wrong[0]
 
 
@@ -122,3 +123,62 @@ def test_command_fails_on_a_garbled_file(tmp_path, write_raw, monkeypatch, capsy
     with pytest.raises(SystemExit, match="readback: .*q.raw"):
         run_main(monkeypatch, capsys, "macro_rw", str(path), "--vdd", str(VDD))
     assert capsys.readouterr().out == ""
+
+
+
+# HOLD OF Q
+
+def hold_run(holds, step_ns=0.01):
+    """CLK at the stimulus edges, and a Q per bit that leaves 1 holds[bit] ns after each read's edge and returns."""
+    cycles = stimulus.sequence("macro_rw")
+    edges = stimulus.edges(cycles)
+    reads = [edge for edge, cycle in zip(edges, cycles) if cycle.en and not cycle.we and not cycle.reset]
+    time = np.arange(0.0, stimulus.stop_ns(cycles), step_ns)
+    clock = np.zeros_like(time)
+    for edge in edges:
+        pulse = np.interp(time, [edge, edge + 0.05, edge + 5.0, edge + 5.05], [0.0, VDD, VDD, 0.0], left=0.0, right=0.0)
+        clock = np.maximum(clock, pulse)
+    vectors = {"time": time * 1e-9, "v(clk)": clock}
+    for bit in range(stimulus.BITS):
+        q = np.full_like(time, VDD)
+        for edge in reads:
+            dip = np.interp(time, [edge + holds[bit], edge + holds[bit] + 0.1, edge + 2.0, edge + 2.1],
+                            [VDD, 0.0, 0.0, VDD], left=VDD, right=VDD)
+            q = np.minimum(q, dip)
+        vectors[f"v(q{bit})"] = q
+    return vectors, cycles
+
+
+# The clock crosses 50% 25 ps after the edge and Q crosses 90% 10 ps after it
+# starts to fall, so the hold reads 15 ps short of the offset.
+@pytest.mark.parametrize("first, second", [(0.4, 0.7), (0.7, 0.4)])
+def test_hold_is_the_earliest_bit(first, second):
+    holds = [1.0] * stimulus.BITS
+    holds[3], holds[12] = first, second
+
+    hold = readback.output_hold(*hold_run(holds), VDD)
+
+    assert hold == pytest.approx(0.4 - 0.015, abs=2e-3)
+
+
+def test_hold_follows_a_slower_output():
+    hold = readback.output_hold(*hold_run([0.8] * stimulus.BITS), VDD)
+
+    assert hold == pytest.approx(0.8 - 0.015, abs=2e-3)
+
+
+def test_hold_without_a_clock_fails():
+    vectors, cycles = hold_run([0.5] * stimulus.BITS)
+    del vectors["v(clk)"]
+
+    with pytest.raises(ValueError, match=r"no v\(clk\)"):
+        readback.output_hold(vectors, cycles, VDD)
+
+
+def test_hold_with_q_never_high_fails():
+    vectors, cycles = hold_run([0.5] * stimulus.BITS)
+    for bit in range(stimulus.BITS):
+        vectors[f"v(q{bit})"] = np.zeros_like(vectors["time"])
+
+    with pytest.raises(ValueError, match="no Q held 1"):
+        readback.output_hold(vectors, cycles, VDD)

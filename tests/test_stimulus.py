@@ -43,7 +43,7 @@ def test_windows_run_edge_to_edge():
 
 def test_windows_of_the_benches():
     assert stimulus.windows(stimulus.sequence("access")) == [(75.0, 95.0), (105.0, 125.0)]
-    assert stimulus.windows(stimulus.sequence("power")) == [(185.0, 505.0)]
+    assert stimulus.windows(stimulus.sequence("power")) == [(25.0, 345.0)]
     assert stimulus.windows(stimulus.sequence("macro_rw")) == []
 
 
@@ -211,14 +211,14 @@ def test_every_input_is_steady_from_the_edge_to_the_hold_limit(name):
 # STANDBY
 
 def test_standby_windows():
-    assert stimulus.standby_windows() == [("ones", 290.0, 390.0), ("zeros", 665.0, 765.0)]
+    assert stimulus.standby_windows() == [("zeros", 140.0, 240.0), ("ones", 515.0, 615.0)]
 
 
 def test_standby_words_and_clock():
     cycles = stimulus.sequence("standby")
     clock = stimulus.clock_points(cycles)
 
-    assert [(address, word) for _, _, address, word in stimulus.expected_reads(cycles)] == [(3, FULL), (12, 0)]
+    assert [(address, word) for _, _, address, word in stimulus.expected_reads(cycles)] == [(12, 0), (3, FULL)]
     for _, start, end in stimulus.standby_windows():
         assert not level_at(clock, start)
         assert not any(high for time, high in clock if start <= time < end)
@@ -246,7 +246,7 @@ def test_windows_option(monkeypatch, capsys):
     monkeypatch.setattr(sys, "argv", ["stimulus", "standby", "--windows"])
     stimulus.main()
 
-    assert capsys.readouterr().out == "--window ones:2.900000e-07:3.900000e-07 --window zeros:6.650000e-07:7.650000e-07\n"
+    assert capsys.readouterr().out == "--window zeros:1.400000e-07:2.400000e-07 --window ones:5.150000e-07:6.150000e-07\n"
 
 
 def test_include_is_written(monkeypatch, tmp_path):
@@ -301,3 +301,30 @@ def test_reset_write_reads_the_other_words_and_word_5_rewritten():
     reads = stimulus.expected_reads(stimulus.sequence("reset_write"))
 
     assert [(address, word) for _, _, address, word in reads] == [(0, 0x3C3C), (10, 0xC3C3), (15, 0x0F0F), (5, 0x5555)] * 6
+
+
+def test_keeper_preload_sets_every_node_once_word_0_low():
+    text = stimulus.keeper_preload()
+    settings = re.findall(r"v\((xarray\.xc\d+\.xb\d+\.qb?)\)=(\S+)", text)
+
+    assert len(settings) == 512
+    assert len({node for node, _ in settings}) == 512
+    assert dict(settings)["xarray.xc7.xb0.q"] == "0"
+    assert dict(settings)["xarray.xc7.xb0.qb"] == "{vdd}"
+    assert dict(settings)["xarray.xc7.xb9.q"] == "{vdd}"
+    assert len(re.findall(r"^bword\d+ off\d+ 0 v = ", text, re.M)) == 16
+    assert text.count("> {0.05*vdd}") == text.count("< {0.95*vdd}") == 256
+
+
+def test_power_preloads_the_inverse_and_checks_it():
+    text = stimulus.include(stimulus.sequence("power"), "power")
+
+    assert ".ic v(xdut.xarray.xc0_xb0_q)=0 v(xdut.xarray.xc0_xb0_qb)={vdd}" in text
+    assert ".ic v(xdut.xarray.xc1_xb0_q)={vdd} v(xdut.xarray.xc1_xb0_qb)=0" in text
+    assert ".ic v(xdut.xarray.xc0_xb1_q)={vdd}" in text
+    assert "(v(xdut.xarray.xc1_xb0_q) < {0.95*vdd})" in text
+    assert "(v(xdut.xarray.xc0_xb0_q) > {0.05*vdd})" in text
+    assert "vstart start 0 PWL(0 0 24.5000n 0 24.5100n 1)" in text
+    for word in range(16):
+        write = next(cycle for cycle in stimulus.sequence("power") if cycle.we and cycle.address == word)
+        assert write.data ^ stimulus.PRELOADS["power"]()[word] == FULL

@@ -84,3 +84,24 @@ def test_main_fails_without_logs(tmp_path):
 def test_main_fails_on_garbled_log(tmp_path):
     write_log(tmp_path, "tt", 5, 1.5, "clock_sweep tt: bits_correct=304, bits_checked=300, q_errors=0")
     assert sweep.main([str(tmp_path)]) == 1
+
+
+def test_stray_wordline_is_read_with_the_bits(tmp_path, capsys):
+    write_log(tmp_path, "ss", 2, 2, result("ss", 304, 304) + ", stray_wordline_mv=71.25")
+    write_log(tmp_path, "ss", 1.5, 1.5, result("ss", 304, 304))
+
+    assert sweep.main([str(tmp_path)]) == 0
+
+    out = capsys.readouterr().out
+    assert "     - 71\n" in out
+    assert "not measured" in out
+
+
+def test_fastest_even_clock_skips_a_failed_point(tmp_path, capsys):
+    write_log(tmp_path, "ss", 2, 2, result("ss", 304, 304) + ", stray_wordline_mv=40")
+    write_log(tmp_path, "ss", 1.5, 1.5, result("ss", 200, 304) + ", stray_wordline_mv=900")
+    write_log(tmp_path, "ss", 2.5, 2.5, result("ss", 304, 304) + ", stray_wordline_mv=30")
+
+    assert sweep.main([str(tmp_path)]) == 0
+
+    assert "ss fastest passing 50% clock: 250 MHz (stray wordline 40 mV)" in capsys.readouterr().out

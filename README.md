@@ -22,7 +22,7 @@ It uses sg13_lv MOS only and runs from 1.08 to 1.32 V over -40 to 85 C.
             | WWL[15:0] --->| dav8t_array (drawn)        |
             +-------------->| 16 columns of dav8t_bitcell|
                             +-------------+--------------+
-        ren --> dav8t_precharge --------->| RBL[15:0]
+  ren, REN_FAR --> dav8t_precharge ---->| RBL[15:0]
                                           v
         ren --> dav8t_sense x16 (skewed inverter, keeper, transparent latch, buffer) --> Q[15:0]
 ```
@@ -184,7 +184,7 @@ project. Its first lines say that it is a deliberate test bug.
 | Fault | Slip | Caught by |
 |---|---|---|
 | read_gate_on_qb | the bitcell's read buffer gated by qb instead of q | read_current_ratio (ion_ioff) |
-| wordline_driver_narrow | each wordline driver's PMOS at 0.32 um for 3.20 um; the model's access at tt moves from 0.708 to 0.986 ns | read_access_mismatch (read_path at ss) |
+| wordline_driver_narrow | each wordline driver's PMOS at 0.32 um for 3.20 um; the model's access at tt moves from 0.708 to 0.986 ns | read_access_mismatch (read_path at ss, -40 C) |
 | data_latch_ignores_returns | the controller's data latches ignore the far-end returns | controller_bench |
 | one_tie_row | the array's tie row drawn at the bottom only | the project's rule script (LU.b), in the array's configuration |
 | read_access_long | the bitcell schematic's read access device at l=1.3 um | LVS, in the array's configuration |
@@ -208,7 +208,7 @@ and no complete read in the other 9.
 | rtl/ | the controller in SystemVerilog |
 | model/ | the real-number model of the macro, and its parameters at tt copied from the model bench |
 | tb/ | the controller's reset test and its self-checking bench around the model |
-| dav8t/ | Python product code: measurements run after the decks, the model's parameter extraction, the stimulus writer, the SPEF annotation, the clock-sweep table and the plots |
+| dav8t/ | Python product code: measurements run after the decks (the function run's figures in `dav8t.function`), the model's parameter extraction, the stimulus writer, the SPEF annotation, the clock-sweep table and the plots |
 | tests/ | pytest tests, with the project's own inputs in tests/cases/ and the planted faults in tests/cases/faults/ |
 | layout/ | the script that draws the array, and the project's rule script for LU.b and wide-metal spacing |
 | flow/ | the controller's configuration for the stock OpenROAD flow, its constraints, hooks and timing script, the script that writes its routed netlist, and its own synthesis for the gate-level reset test |
