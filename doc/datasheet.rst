@@ -163,36 +163,43 @@ Clock phases
 ~~~~~~~~~~~~
 
 The low phase must cover the closing wordline, its far-end return, the address
-latches and predecoder and, ahead of a write, the write data path. The high
-phase must let the output latch catch a read and let a write wordline flip its
-cells. ``make clock-sweep`` runs 40 random reads and writes over eight words
-on the extracted array with one phase shortened and the other at 5 ns, then
-both phases at their least passing values, and reads Q 0.5 ns before the next
-rising edge.
+latches and predecoder and, ahead of a write, the write data path and the
+precharge, which now waits for the return. The high phase must let the output
+latch catch a read and let a write wordline flip its cells. ``make
+clock-sweep`` runs 40 random reads and writes over eight words on the
+extracted array at a 50% clock, and with one phase shortened and the other at
+5 ns, reads Q 0.5 ns before the next rising edge and records the highest
+wordline outside its own cycle.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Fastest 50% clock
+     - Stray wordline there
+     - Next faster point
      - Minimum high phase
-     - Minimum low phase
-     - Fastest clock, both at their minimum
    * - ss, 1.08 V, -40 C
+     - 286 MHz (1.75 ns a phase)
+     - 30 mV
+     - 333 MHz fails
      - 1.0 ns
-     - 2.5 ns
-     - 286 MHz (3.5 ns)
    * - tt, 1.2 V, 27 C
-     - 0.5 ns
-     - 1.5 ns
-     - 500 MHz (2 ns)
+     - 400 MHz (1.25 ns a phase)
+     - 40 mV
+     - 500 MHz fails
+     - 0.5 ns or less
 
-Each minimum is the shortest passing point of a sweep in steps of 0.25 ns
-(0.125 ns for the high phase at tt), so the true limit lies between it and
-the next shorter point, which failed. The specification's 100 MHz has a
-5 ns phase against 1.0 and 2.5 ns at ss. Every point that the sweep ran is
-below, as ``python3 -m dav8t.sweep`` tabulates it, failures too. The points
-ran with ``make clock-sweep`` on 2026-12-25, at the circuits of commit
-7fdb537, two or three at a time beside other runs.
+At ss a low phase of 1.5 ns fails with a 5 ns high phase too, so the low phase
+sets the limit there, and 250 MHz (2 ns a phase) passes with 29 mV of stray
+wordline. At tt a low phase of 1 ns fails with either high phase. The
+specification's 100 MHz has 5 ns a phase. A 333 MHz clock at ss needs the
+address latches to stop waiting for the returns, which is not built
+(``signoff/pending``). Every point that the sweep ran is below, as ``python3
+-m dav8t.sweep`` tabulates it, failures too. The points ran with ``make
+clock-sweep`` on 2026-12-25, at the circuits of commit c67054f, three to
+four at a time beside other runs. The ss points at 2, 1.75 and 5/1.5 ns ran a
+second time after their first runs timed out under that load.
 
 .. list-table::
    :header-rows: 1
@@ -202,116 +209,104 @@ ran with ``make clock-sweep`` on 2026-12-25, at the circuits of commit
      - Low (ns)
      - Clock (MHz)
      - Bits right
+     - Stray wordline (mV)
      - Result
    * - ss
      - 5
-     - 2.75
-     - 129
-     - 304 of 304
-     - pass
-   * - ss
-     - 5
-     - 2.5
-     - 133
-     - 304 of 304
-     - pass
-   * - ss
-     - 5
-     - 2.25
-     - 138
-     - 269 of 304
-     - fail
-   * - ss
-     - 1.25
-     - 5
-     - 160
-     - 304 of 304
-     - pass
-   * - ss
-     - 1
-     - 5
-     - 167
-     - 304 of 304
-     - pass
-   * - ss
-     - 1
-     - 2.5
-     - 286
-     - 304 of 304
-     - pass
-   * - ss
-     - 0.75
-     - 5
-     - 174
-     - 138 of 304
-     - fail
-   * - tt
-     - 5
-     - 1.75
-     - 148
-     - 304 of 304
-     - pass
-   * - tt
-     - 5
      - 1.5
      - 154
-     - 304 of 304
-     - pass
-   * - tt
+     - 174 of 304
+     - 146
+     - fail
+   * - ss
      - 5
      - 1.25
      - 160
-     - 174 of 304
+     - 168 of 304
+     - 1116
      - fail
-   * - tt
+   * - ss
+     - 2
+     - 2
+     - 250
+     - 304 of 304
+     - 29
+     - pass
+   * - ss
+     - 1.75
+     - 1.75
+     - 286
+     - 304 of 304
+     - 30
+     - pass
+   * - ss
+     - 1.5
+     - 1.5
+     - 333
+     - 174 of 304
+     - 103
+     - fail
+   * - ss
      - 1
      - 5
      - 167
      - 304 of 304
+     - 29
      - pass
    * - tt
-     - 0.75
      - 5
+     - 1
+     - 167
+     - 253 of 304
+     - 39
+     - fail
+   * - tt
+     - 5
+     - 0.75
      - 174
+     - 168 of 304
+     - 1225
+     - fail
+   * - tt
+     - 1.25
+     - 1.25
+     - 400
      - 304 of 304
+     - 40
      - pass
+   * - tt
+     - 1
+     - 1
+     - 500
+     - 253 of 304
+     - 39
+     - fail
+   * - tt
+     - 0.75
+     - 0.75
+     - 667
+     - 168 of 304
+     - 1224
+     - fail
    * - tt
      - 0.5
      - 5
      - 182
      - 304 of 304
+     - 39
      - pass
-   * - tt
-     - 0.5
-     - 1.5
-     - 500
-     - 304 of 304
-     - pass
-   * - tt
-     - 0.375
-     - 5
-     - 186
-     - 138 of 304
-     - fail
-   * - tt
-     - 0.25
-     - 5
-     - 190
-     - 138 of 304
-     - fail
 
 Access
 ~~~~~~
 
 Read access is taken from the rising edge of CLK at the pin to the last Q bit
 of a read of word 15 after word 0, the slowest word (``access`` bench on the
-extracted array). The rows marked CI are from the CI run of commit b059c9f,
-the others from ``make plots`` at commit 831475a on 2026-12-25, whose
-circuits are the same. All figures are in ns.
+extracted array). Every row is from ``make plots`` on 2026-12-25 at the
+circuits of commit c67054f. All figures are in ns.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+   :widths: 22 15 15 15 15 15
 
    * - Corner
      - CLK to ``ren``
@@ -319,107 +314,93 @@ circuits are the same. All figures are in ns.
      - Read wordline to sense trip
      - Sense trip to Q
      - Access, CLK to Q
-     - Run
    * - tt, 1.2 V, 27 C
-     - 0.240
-     - 0.210
+     - 0.251
+     - 0.214
      - 0.140
      - 0.133
-     - 0.724
-     - CI
+     - 0.738
    * - tt, 1.2 V, -40 C
-     - 0.238
-     - 0.205
-     - 0.141
-     - 0.133
-     - 0.717
-     - plots
-   * - tt, 1.2 V, 85 C
-     - 0.243
-     - 0.215
+     - 0.248
+     - 0.208
      - 0.141
      - 0.132
-     - 0.731
-     - plots
+     - 0.730
+   * - tt, 1.2 V, 85 C
+     - 0.254
+     - 0.218
+     - 0.142
+     - 0.133
+     - 0.746
    * - tt, 1.08 V, 27 C
-     - 0.306
-     - 0.266
-     - 0.182
-     - 0.172
-     - 0.926
-     - plots
-   * - tt, 1.32 V, 27 C
-     - 0.198
+     - 0.319
+     - 0.269
+     - 0.183
      - 0.173
-     - 0.113
-     - 0.108
-     - 0.594
-     - plots
-   * - ss, 1.08 V, -40 C
-     - 0.388
-     - 0.336
-     - 0.245
-     - 0.235
-     - 1.204
-     - CI
-   * - ss, 1.08 V, 27 C
-     - 0.385
-     - 0.336
-     - 0.235
-     - 0.231
-     - 1.187
-     - plots
-   * - ss, 1.08 V, 85 C
-     - 0.381
-     - 0.338
-     - 0.232
-     - 0.221
-     - 1.172
-     - CI
-   * - ff, 1.32 V, -40 C
-     - 0.159
-     - 0.136
-     - 0.091
-     - 0.087
-     - 0.474
-     - plots
-   * - ff, 1.32 V, 85 C
-     - 0.169
-     - 0.147
-     - 0.096
-     - 0.091
-     - 0.504
-     - plots
-   * - sf, 1.08 V, -40 C
-     - 0.300
-     - 0.263
-     - 0.193
-     - 0.188
      - 0.944
-     - CI
+   * - tt, 1.32 V, 27 C
+     - 0.207
+     - 0.177
+     - 0.114
+     - 0.108
+     - 0.605
+   * - tt, 1.32 V, -40 C
+     - 0.201
+     - 0.169
+     - 0.112
+     - 0.105
+     - 0.587
+   * - ss, 1.08 V, -40 C
+     - 0.404
+     - 0.338
+     - 0.245
+     - 0.233
+     - 1.221
+   * - ss, 1.08 V, 27 C
+     - 0.402
+     - 0.341
+     - 0.237
+     - 0.229
+     - 1.208
+   * - ss, 1.08 V, 85 C
+     - 0.398
+     - 0.339
+     - 0.233
+     - 0.220
+     - 1.190
+   * - ff, 1.32 V, -40 C
+     - 0.167
+     - 0.139
+     - 0.091
+     - 0.086
+     - 0.483
+   * - ff, 1.32 V, 85 C
+     - 0.177
+     - 0.148
+     - 0.097
+     - 0.090
+     - 0.513
    * - fs, 1.08 V, -40 C
-     - 0.318
-     - 0.272
-     - 0.185
-     - 0.173
-     - 0.948
-     - plots
+     - 0.333
+     - 0.280
+     - 0.184
+     - 0.175
+     - 0.971
    * - fs, 1.08 V, 85 C
-     - 0.312
-     - 0.272
-     - 0.178
-     - 0.168
-     - 0.930
-     - plots
+     - 0.326
+     - 0.279
+     - 0.179
+     - 0.170
+     - 0.954
 
-The access bench at tt, -40 C, 1.32 V stopped in ngspice with no figure
-(design notes). The slowest point is ss at -40 C, and access barely moves
-with temperature at any corner, while supply moves it by about 20% for each
-0.12 V at tt.
+The slowest point is ss at -40 C, and access barely moves with temperature at
+any corner, while supply moves it by about 20% for each 0.12 V at tt. The
+point at tt, -40 C, 1.32 V ran through with the access deck's node shunt
+(design notes).
 
 The specification allows 3 ns at ss and 1.08 V at both temperatures, and
-2 ns at tt as a stretch. Under mismatch (10 samples of ``read_path`` at ss)
-``ren`` to Q is at most 0.845 ns against the project's 1.15 ns.
+2 ns at tt as a stretch. Under mismatch (10 samples of ``read_path`` at ss,
+-40 C) ``ren`` to Q is at most READ_PATH_NS against the project's 1.15 ns.
 
 Results
 -------
@@ -550,21 +531,23 @@ Curves
 .. image:: butterfly.png
 
 Read (solid) and hold (dotted) butterfly curves of one cell at tt, 1.08 V,
-mismatch sample 1 (``bitcell`` bench, schematic cell, ``make plots`` at
-commit 831475a). They lie on each other, because the read port does not
+mismatch sample 1 (``bitcell`` bench, schematic cell, ``make plots`` at the
+circuits of commit c67054f). They lie on each other, because the read port does not
 touch the storage nodes.
 
 .. image:: bitcell_mismatch.png
 
 Read SNM and write margin of 50 mismatch samples at each corner, 1.08 V
-(``bitcell`` bench, schematic cell, ``make plots`` at commit 831475a). The
-dashed lines are the specification's limits.
+(``bitcell`` bench, schematic cell, ``make plots`` at the circuits of commit
+c67054f). The dashed lines are the specification's limits.
 
 .. image:: read_access.png
 
 A read of word 15 after word 0 at tt (``access`` bench, extracted array,
-``make plots`` at commit 831475a). ``ren`` follows the clock, the read
-wordline opens, bit 0's read bitline falls and Q rises.
+``make plots`` at the circuits of commit c67054f). ``ren`` follows the clock, the read
+wordline opens, bit 0's read bitline falls and Q rises. At the falling edge
+the wordline closes first and the bitline is pulled up only once the far-end
+return has fallen too.
 
 .. image:: array_layout.png
 
@@ -575,15 +558,14 @@ The drawn array (``make doc-layout``). The bitcell alone is in
 
 Read access against supply at tt at three temperatures, and against
 temperature at tt (1.2 V) and ss (1.08 V) (``access`` bench, extracted array,
-``make plots`` at commit 831475a). The point at tt, -40 C, 1.32 V has no
-figure (design notes).
+``make plots`` at the circuits of commit c67054f).
 
 .. image:: standby_temperature.png
 
 Standby leakage per bit of the macro and controller at ff, 1.2 V, against
 temperature (``standby`` bench, extracted array and routed controller, same
-run). It is 1.21 nA at 27 C, where the specification gives its 1.5 nA, and
-grows about sevenfold to 8.86 nA at 85 C.
+run). It is 1.15 nA at 27 C, where the specification gives its 1.5 nA, 0.24 nA
+at -40 C, and grows about sevenfold to 8.39 nA at 85 C.
 
 Model
 -----
