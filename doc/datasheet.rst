@@ -141,14 +141,15 @@ rising edge of CLK.
      - ``macro_rw``, inputs launched 0.1 ns after the edge;
        ``controller_flow`` (minimum input delay)
    * - Hold of Q after a read's rising edge
-     - Q_HOLD_FF
+     - 0.31 ns
      - ``macro_rw`` at ff, 1.32 V, 85 C: earliest fall of a Q that held 1
-       through 90% of VDD, from CLK at the pin
+       through 90% of VDD, from CLK at the pin, 0.312 ns in the CI run
+       (Results); 0.454 ns at tt, 0.743 ns at ss
 
 EN and WE need the longer setup because they select the write data latches
 before the edge as well as the enables. The routed controller meets these
 figures at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
-with a 5% derate, with a worst slack of 0.115 ns and no routing violation
+with a 5% derate, with a worst slack of 0.118 ns and no routing violation
 (``controller_flow`` in the CI run). The hold time is set below the clock to
 output of a kit flip-flop at the fast corner, so a processor's flip-flops can
 drive the pins directly: the kit's standard-cell Liberty at the fast corner
@@ -400,15 +401,48 @@ point at tt, -40 C, 1.32 V ran through with the access deck's node shunt
 
 The specification allows 3 ns at ss and 1.08 V at both temperatures, and
 2 ns at tt as a stretch. Under mismatch (10 samples of ``read_path`` at ss,
--40 C) ``ren`` to Q is at most READ_PATH_NS against the project's 1.15 ns.
+-40 C) ``ren`` to Q is at most 0.847 ns against the project's 1.15 ns (CI run,
+Results).
+
+Power
+-----
+
+Average power at 100 MHz, tt, 1.2 V, 27 C is 211.3 uW with the controller
+(``power`` in the CI run, Results), against the specification's 300 uW. The
+run writes each word over its preloaded inverse and reads it back, 32 cycles
+in all, so every write flips 16 cells and toggles every write bitline; that
+is 2.11 pJ a cycle. A copy of the same deck with the array, the controller and
+the rest of the macro each on its own 1.2 V source, run by hand on
+2026-12-25 at the circuits of commit 08a7cd8, gave the same total:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Part
+     - Power
+     - Share
+   * - Controller (routed, with its wire)
+     - 106.6 uW
+     - 50%
+   * - Periphery: decoder, precharge, sense and write drivers
+     - 101.1 uW
+     - 48%
+   * - Array
+     - 3.6 uW
+     - 2%
+
+The array's own supply feeds only its cells: the bitlines are charged by the
+precharge and the write drivers, so their energy is counted in the periphery.
 
 Results
 -------
 
 Every row of the specification and the project's own rows, from ``.ci/run``
-on a clean clone of commit b059c9f on 2026-12-25 (``signoff run`` of both
+on a clean clone of commit CIRUN on 2026-12-25 (``signoff run`` of both
 configurations). Every row was met and both configurations ended with
-SIGNOFF PASS.
+SIGNOFF PASS. Figures of commit 08a7cd8's CI run, whose circuits and benches
+are the same, were the same to the digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -424,11 +458,11 @@ SIGNOFF PASS.
      - ``macro_rw``, every corner, extracted array
    * - read_access
      - at most 3 ns
-     - 1.204 ns
-     - ``access``, ss 1.08 V -40 C, extracted array (1.172 ns at 85 C)
+     - 1.221 ns
+     - ``access``, ss 1.08 V -40 C, extracted array (1.190 ns at 85 C)
    * - access_typical (stretch)
      - at most 2 ns
-     - 0.724 ns
+     - 0.738 ns
      - ``access``, tt, extracted array
    * - read_snm
      - at least 150 mV
@@ -449,15 +483,15 @@ SIGNOFF PASS.
      - ``ion_ioff``, ff 85 C 1.08 V, schematic column
    * - standby_leakage
      - at most 1.5 nA a bit
-     - 1.212 nA
+     - 1.147 nA
      - ``standby``, ff 1.2 V 27 C, extracted array and routed controller
    * - average_power
      - at most 300 uW
-     - 285.0 uW
+     - 211.3 uW
      - ``power``, tt, extracted array and routed controller
    * - model_access (stretch)
      - none
-     - 0.708 ns
+     - 0.722 ns
      - ``model``, tt, the model with parameters from block runs
    * - model_access_error (goal)
      - at most 15%
@@ -473,7 +507,7 @@ SIGNOFF PASS.
      - ``controller``, reset tests and bench, RTL and gate netlist
    * - controller_slack
      - at least 0 ns
-     - 0.115 ns
+     - 0.118 ns
      - ``controller_flow``, slow and fast Liberty, 5% derate, routed
    * - controller_route
      - no violation
@@ -482,38 +516,55 @@ SIGNOFF PASS.
    * - keeper_hold (own)
      - no read-0 error
      - 0
-     - ``keeper_hold``, ff and fs, 1.08 and 1.32 V, 85 C, extracted array
+     - ``keeper_hold``, ff and fs, 1.08 and 1.32 V, 85 C, extracted array,
+       ``ren`` held 4 us
    * - stray_wordline (own)
      - at most 100 mV
-     - 67.0 mV
-     - ``edge_race``, ff, extracted array
+     - 58.0 mV
+     - ``macro_rw``, ff, extracted array (every corner judged)
    * - edge_race_data (own)
-     - 144 bits right
-     - 144
-     - ``edge_race``, every corner, extracted array
+     - 256 bits right
+     - 256
+     - ``macro_rw``, the edge-timed reads, every corner, extracted array
    * - write_data_lead (own)
      - at least 0.2 ns
-     - 0.313 ns
-     - ``edge_race``, sf, extracted array
+     - 0.358 ns
+     - ``macro_rw``, ss, extracted array (every corner judged)
    * - write_passing_cells (own)
      - no cell
      - 0
-     - ``edge_race``, every corner, extracted array
+     - ``macro_rw``, every corner, extracted array
+   * - read_wordline_close (own)
+     - at most 0.35 ns
+     - 0.317 ns
+     - ``macro_rw``, ss, extracted array (0.142 ns at ff)
+   * - write_wordline_close (own)
+     - at most 0.35 ns
+     - 0.335 ns
+     - ``macro_rw``, ss, extracted array (0.149 ns at ff)
+   * - precharge_open_order (own)
+     - at least 0 ns
+     - 0.026 ns
+     - ``macro_rw``, ff, extracted array (every corner judged)
+   * - precharge_close_order (own)
+     - at least 0 ns
+     - 0.139 ns
+     - ``macro_rw``, ff, extracted array (every corner judged)
    * - read0_margin (own)
      - at least 100 mV
-     - 461 mV
-     - ``access``, sf 1.08 V -40 C, extracted array
+     - 441 mV
+     - ``macro_rw``, sf 1.08 V -40 C, extracted array
    * - read_access_mismatch (own)
      - at most 1.15 ns
-     - 0.845 ns
-     - ``read_path``, ss -40 and 85 C, extracted array, 10 samples
+     - 0.847 ns
+     - ``read_path``, ss -40 C, extracted array, 10 samples
    * - standby_controller (own)
      - at most 0.5 nA a bit
-     - 0.454 nA
+     - 0.384 nA
      - ``standby_controller``, ff 1.2 V 27 C, routed controller
    * - rbl_fall (array)
      - at most 0.25 ns
-     - 0.217 ns
+     - 0.218 ns
      - ``array_rbl``, ss, extracted array (``dav8t_array`` configuration)
 
 Area

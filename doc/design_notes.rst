@@ -328,3 +328,24 @@ latches already hold through their gated clocks, so the multiplexers only
 kept a latch's value against a dip of data_hold in the low phase, when every
 wordline is closed. They are removed with their select buffers, which also
 takes 200 transistors out of every whole-macro run.
+
+With the multiplexers gone, the wordlines closing before the precharge turns
+on and ``wen`` through its and3_2, power at tt was 211.3 uW (``power`` in
+the CI run at commit 08a7cd8). A copy of that run's deck with the array, the
+controller and the rest of the macro each on its own 1.2 V source, run by
+hand on 2026-12-25, gave the same total and split it into 106.6 uW in the
+controller, 101.1 uW in the periphery (decoder, precharge, sense and write
+drivers) and 3.6 uW in the array. The array's supply feeds only the cells'
+inverters and read buffers: the bitlines are charged by the precharge and
+the write drivers, so their energy is the periphery's.
+
+Measurements paying for idle threads
+------------------------------------
+
+In the CI run at commit 08a7cd8 the whole of ``.ci/run`` took 170.8 CPU
+minutes, 0.8 over the budget, while its ngspice runs took about 163. Each
+measurement after a run imports numpy, and OpenBLAS starts a thread for
+every core at import: ``import numpy`` took 0.80 CPU-seconds on this 8-core
+machine, 0.16 with one thread, and the sign-off runs a measurement for each
+of its 500 bitcell samples, about 6.7 CPU minutes in all. The package now
+sets one OpenBLAS and OpenMP thread unless the caller sets another number.

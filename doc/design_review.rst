@@ -367,6 +367,8 @@ specification.
      - ``edge_race`` is folded into ``macro_rw``, the keeper hold runs on a
        block-level deck, ``read_path`` runs at ss, -40 C only, and the
        rows of the close path and of read-0 margin ride on ``macro_rw``.
+       Power is preloaded by initial conditions, and the measurements after
+       each run keep one OpenBLAS thread.
      - The CPU time of ``.ci/run`` in the README, and ``ci_time`` in
        ``signoff/pending`` while it is over.
    * - P1

@@ -34,7 +34,7 @@ run that covers each finding in [doc/design_review.rst](doc/design_review.rst).
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit b059c9f with an
+The figures are from `.ci/run` on a clean clone of commit CIRUN with an
 empty HOME on 2026-12-25 (`signoff run` of both configurations). Both
 configurations ended with SIGNOFF PASS, every row was met, and all five
 planted faults were caught. Every bench that holds the array simulates the
@@ -42,35 +42,48 @@ drawn array, extracted with its capacitance (no wire resistance), with each
 column's neighbours. The decoder, precharge, sense and write drivers are
 simulated from their schematics with estimated wire loads between blocks, and
 the controller from its routed netlist with the routed wire capacitance.
-Mismatch rows are mean minus 3 sigma of 50 samples a corner. The one open
-item, the CPU time of CI, is below and in `signoff/pending`.
+Mismatch rows are mean minus 3 sigma of 50 samples a corner, and
+read_access_mismatch the slowest of 10 samples. The open items are in
+`signoff/pending`: the plan's aim of a 333 MHz 50% clock, and CPUTIME_PENDING.
 
 | Row | Specification | dav8t | Run (bench, corner, source) |
 |---|---|---|---|
 | function_typical, function_corners | at least 512 bits right | 512 at each corner | macro_rw, extracted array |
-| read_access | at most 3 ns | 1.204 ns | access, ss 1.08 V -40 C, extracted array (1.172 ns at 85 C) |
-| access_typical (stretch) | at most 2 ns | 0.724 ns | access, tt, extracted array |
+| read_access | at most 3 ns | 1.221 ns | access, ss 1.08 V -40 C, extracted array (1.190 ns at 85 C) |
+| access_typical (stretch) | at most 2 ns | 0.738 ns | access, tt, extracted array |
 | read_snm | at least 150 mV | 371 mV | bitcell, ff 1.08 V, schematic cell with mismatch |
 | write_margin | at least 100 mV | 203 mV | bitcell, sf 1.08 V, schematic cell with mismatch, smaller side |
 | hold_snm_standby (stretch) | at least 0 mV | 240 mV | bitcell, fs 0.7 V, schematic cell with mismatch |
 | read_current_ratio | at least 30 | 7288 | ion_ioff, ff 85 C 1.08 V, schematic column |
-| standby_leakage | at most 1.5 nA a bit | 1.212 nA | standby, ff 1.2 V 27 C, extracted array and routed controller |
-| average_power | at most 300 uW | 285.0 uW | power, tt, extracted array and routed controller |
-| model_access (stretch) | no limit | 0.708 ns | model, tt, the model with parameters from block runs |
+| standby_leakage | at most 1.5 nA a bit | 1.147 nA | standby, ff 1.2 V 27 C, extracted array and routed controller |
+| average_power | at most 300 uW | 211.3 uW | power, tt, extracted array and routed controller |
+| model_access (stretch) | no limit | 0.722 ns | model, tt, the model with parameters from block runs |
 | model_access_error (goal) | at most 15% | 2.2% | the model against access at tt |
 | controller_bench | no failed check | 0 | controller, RTL and gate netlist around the model |
 | controller_reset | no unknown output | 0 | controller, reset tests and bench, RTL and gate netlist |
-| controller_slack | at least 0 ns | 0.115 ns | controller_flow, slow and fast Liberty with 5% derate, routed |
+| controller_slack | at least 0 ns | 0.118 ns | controller_flow, slow and fast Liberty with 5% derate, routed |
 | controller_route | no violation | 0 | controller_flow, routed |
-| keeper_hold (own row) | no read-0 error | 0 | keeper_hold, ff and fs at 1.08 and 1.32 V, 85 C, extracted array |
-| stray_wordline (own row) | at most 100 mV | 67.0 mV | edge_race, ff, extracted array |
-| edge_race_data (own row) | 144 of 144 bits | 144 at each corner | edge_race, extracted array |
-| write_data_lead (own row) | at least 0.2 ns | 0.313 ns | edge_race, sf, extracted array |
-| write_passing_cells (own row) | no cell | 0 at each corner | edge_race, extracted array |
-| read0_margin (own row) | at least 100 mV | 461 mV | access, sf 1.08 V -40 C, extracted array |
-| read_access_mismatch (own row) | at most 1.15 ns | 0.845 ns | read_path, ss at -40 and 85 C, extracted array, 10 samples |
-| standby_controller (own row) | at most 0.5 nA a bit | 0.454 nA | standby_controller, ff 1.2 V 27 C, routed controller |
-| rbl_fall (array's row) | at most 0.25 ns | 0.217 ns | array_rbl, ss 1.08 V -40 C, extracted array |
+| keeper_hold (own row) | no read-0 error | 0 | keeper_hold, ff and fs at 1.08 and 1.32 V, 85 C, extracted array, ren held 4 us |
+| stray_wordline (own row) | at most 100 mV | 58.0 mV | macro_rw, ff, extracted array (judged at every corner) |
+| edge_race_data (own row) | 256 of 256 bits | 256 at each corner | macro_rw, the edge-timed reads, extracted array |
+| write_data_lead (own row) | at least 0.2 ns | 0.358 ns | macro_rw, ss, extracted array (judged at every corner) |
+| write_passing_cells (own row) | no cell | 0 at each corner | macro_rw, extracted array |
+| read_wordline_close (own row) | at most 0.35 ns | 0.317 ns | macro_rw, ss, extracted array (0.142 ns at ff) |
+| write_wordline_close (own row) | at most 0.35 ns | 0.335 ns | macro_rw, ss, extracted array (0.149 ns at ff) |
+| precharge_open_order (own row) | at least 0 ns | 0.026 ns | macro_rw, ff, extracted array (judged at every corner) |
+| precharge_close_order (own row) | at least 0 ns | 0.139 ns | macro_rw, ff, extracted array (judged at every corner) |
+| read0_margin (own row) | at least 100 mV | 441 mV | macro_rw, sf 1.08 V -40 C, extracted array |
+| read_access_mismatch (own row) | at most 1.15 ns | 0.847 ns | read_path, ss -40 C, extracted array, 10 samples |
+| standby_controller (own row) | at most 0.5 nA a bit | 0.384 nA | standby_controller, ff 1.2 V 27 C, routed controller |
+| rbl_fall (array's row) | at most 0.25 ns | 0.218 ns | array_rbl, ss 1.08 V -40 C, extracted array |
+
+Beyond the rows, from runs named in the datasheet: the fastest 50% clock is
+286 MHz at ss, 1.08 V, -40 C and 400 MHz at tt (`make clock-sweep` at the
+circuits of commit c67054f), Q holds for at least 0.312 ns after a read's
+rising edge at ff (`macro_rw` in the CI run), and the power at tt splits
+106.6 uW in the controller, 101.1 uW in the periphery and 3.6 uW in the
+array (a copy of the power run with one supply a part, run by hand;
+datasheet, Power).
 
 The drawn array passes the kit's DRC with no error and matches its schematic
 in LVS (`signoff run signoff/dav8t_array.toml`, SIGNOFF PASS), and the
