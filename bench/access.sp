@@ -70,14 +70,19 @@ xltrip qltrip qtrip vtb 0 sg13g2_inv_1
 * on every node lets it finish, with an access 3 ps from a run at
 * reltol=1e-4, which also finished but took 1.8 times as long.
 .option rshunt=1e12
+
+* Words 15 and 10 are preloaded with ones and every other cell starts at 0.
+* The stimulus file counts the storage nodes off their rails, and the
+* measurement takes no figure unless v(preload) rises before the first
+* measured read.
 .tran 10p {tstop} 0 100p
-.save v(clk) v(xdut.ren) v(xdut.rwl0) v(xdut.rwl5) v(xdut.rwl10) v(xdut.rwl15) v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6) v(xdut.rbl7) v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13) v(xdut.rbl14) v(xdut.rbl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(rbl_ramp) v(xtrip.s)
+.save v(clk) v(xdut.ren) v(xdut.rwl0) v(xdut.rwl5) v(xdut.rwl10) v(xdut.rwl15) v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6) v(xdut.rbl7) v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13) v(xdut.rbl14) v(xdut.rbl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(rbl_ramp) v(xtrip.s) v(preload)
 
 .control
 run
-linearize v(clk) v(xdut.ren) v(xdut.rwl0) v(xdut.rwl5) v(xdut.rwl10) v(xdut.rwl15) v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6) v(xdut.rbl7) v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13) v(xdut.rbl14) v(xdut.rbl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(rbl_ramp) v(xtrip.s)
+linearize v(clk) v(xdut.ren) v(xdut.rwl0) v(xdut.rwl5) v(xdut.rwl10) v(xdut.rwl15) v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6) v(xdut.rbl7) v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13) v(xdut.rbl14) v(xdut.rbl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(rbl_ramp) v(xtrip.s) v(preload)
 set filetype=ascii
-write access.raw v(clk) v(xdut.ren) v(xdut.rwl0) v(xdut.rwl5) v(xdut.rwl10) v(xdut.rwl15) v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6) v(xdut.rbl7) v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13) v(xdut.rbl14) v(xdut.rbl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(rbl_ramp) v(xtrip.s)
+write access.raw v(clk) v(xdut.ren) v(xdut.rwl0) v(xdut.rwl5) v(xdut.rwl10) v(xdut.rwl15) v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6) v(xdut.rbl7) v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13) v(xdut.rbl14) v(xdut.rbl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(rbl_ramp) v(xtrip.s) v(preload)
 .endc
 
 .end

@@ -68,15 +68,26 @@ def lowest_read0(vectors, cycles, vdd, bits=stimulus.BITS):
     return lowest
 
 
-def measure(vectors, cycles, vdd, bits=stimulus.BITS):
-    """Figures in ns and V from a raw file of one run of the access sequence."""
-    for name in ["time", "v(clk)", "v(xdut.ren)"] + [f"v(q{bit})" for bit in range(bits)] + [f"v(xdut.rbl{bit})" for bit in range(bits)]:
+def measure(vectors, cycles, vdd, bits=stimulus.BITS, start=None):
+    """Figures in ns and V from a raw file of one run of the access sequence.
+
+    start holds every word as preloaded by the deck; the deck's v(preload)
+    must then rise through 0.5 before the first measured read, which it does
+    only if every storage node was within 5% of VDD of its preloaded rail.
+    """
+    needed = ["time", "v(clk)", "v(xdut.ren)"] + [f"v(q{bit})" for bit in range(bits)] + [f"v(xdut.rbl{bit})" for bit in range(bits)]
+    for name in needed + (["v(preload)"] if start is not None else []):
         if name not in vectors:
             raise ValueError(f"the raw file has no {name}")
     time, half = vectors["time"] * 1e9, vdd / 2
     trip = trip_point(vectors)
     edges = stimulus.edges(cycles)
-    reads = {edge: (strobes, address, word) for edge, strobes, address, word in stimulus.expected_reads(cycles)}
+    reads = {edge: (strobes, address, word) for edge, strobes, address, word in stimulus.expected_reads(cycles, start)}
+    if start is not None:
+        first = min(edges[index] for index, cycle in enumerate(cycles) if cycle.measured)
+        checked = first_crossing(time, vectors["v(preload)"], 0.5, 0.0, True)
+        if checked is None or checked > first:
+            raise ValueError(f"the preloaded words were not all at their rails by the first measured read at {first:.2f} ns")
 
     worst, low_zero = None, None
     for index, cycle in enumerate(cycles):
@@ -129,7 +140,7 @@ def main():
     parser.add_argument("--vdd", type=float, required=True)
     args = parser.parse_args()
     try:
-        figures = measure(read_raw(args.raw), stimulus.sequence("access"), args.vdd)
+        figures = measure(read_raw(args.raw), stimulus.sequence("access"), args.vdd, start=stimulus.preloaded("access"))
     except (RawFileError, ValueError) as error:
         sys.exit(f"access: {error}")
     for name, value in figures.items():

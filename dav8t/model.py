@@ -526,7 +526,10 @@ def slowest_read(reads):
 
 
 def access_sequence():
-    return stimulus.sequence("access")
+    """The access bench's reads, after writes of the words that its deck preloads (the model starts unknown)."""
+    start = stimulus.preloaded("access")
+    writes = [stimulus.write(word, start[word]) for word in (0, 15, 5, 10)]
+    return stimulus.with_reset(writes + stimulus.access())
 
 
 def random_sequence(count=RECORD_CYCLES, seed=RECORD_SEED):

@@ -90,9 +90,10 @@ def power():
 
 def access():
     # Each measured read follows a read of the opposite word, in the slowest
-    # row of each predecoder group and in every column.
-    return [write(0, 0x0000), write(15, FULL), write(5, 0x0000), write(10, FULL),
-            read(0), read(15, measured=True), read(0, measured=True),
+    # row of each predecoder group and in every column. Words 15 and 10 are
+    # preloaded with ones and words 0 and 5 start at 0 (PRELOADS): the four
+    # writes that set them were 4 of the run's 13 cycles.
+    return [read(0), read(15, measured=True), read(0, measured=True),
             read(10), read(5, measured=True), read(10, measured=True)]
 
 
@@ -172,7 +173,16 @@ SEQUENCES = {"macro_rw": macro_rw, "power": power, "access": access, "standby": 
 
 # Words that a bench takes from initial conditions instead of writes. Every
 # other cell starts at 0.
-PRELOADS = {"power": lambda: {word: ~checkerboard(word) & FULL for word in range(WORDS)}}
+PRELOADS = {"power": lambda: {word: ~checkerboard(word) & FULL for word in range(WORDS)},
+            "access": lambda: {15: FULL, 10: FULL}}
+
+
+def preloaded(name):
+    """Every word as the bench named starts it, or None if the bench writes each word before reading it."""
+    if name not in PRELOADS:
+        return None
+    words = PRELOADS[name]()
+    return {word: words.get(word, 0) for word in range(WORDS)}
 
 
 # TIMING
@@ -205,9 +215,10 @@ def windows(cycles):
     return [tuple(window) for window in found]
 
 
-def expected_reads(cycles):
-    """(edge, strobe times, address, word) for every read, from a plain memory model."""
-    memory, times, reads = {}, edges(cycles) + [stop_ns(cycles)], []
+def expected_reads(cycles, start=None):
+    """(edge, strobe times, address, word) for every read, from a plain memory model that holds start
+    (a word for every address, as from preloaded) before the first cycle, or nothing."""
+    memory, times, reads = dict(start or {}), edges(cycles) + [stop_ns(cycles)], []
     for index, cycle in enumerate(cycles):
         if cycle.reset or not cycle.en:
             continue
@@ -296,7 +307,7 @@ def include(cycles, name, extracted=True):
     # metastable point, and their flip during reset stopped the step control
     # at ss. A nodeset did not hold them, so every cell starts from q = 0 by
     # an initial condition.
-    preload = PRELOADS[name]() if name in PRELOADS else {}
+    preload = preloaded(name) or {}
     for column in range(BITS):
         for row in range(WORDS):
             one = bool(preload.get(row, 0) >> column & 1)
@@ -383,7 +394,7 @@ def main():
     if args.out is None:
         parser.error("the output file is needed")
     cycles = sequence(args.bench)
-    expected_reads(cycles)
+    expected_reads(cycles, preloaded(args.bench))
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(include(cycles, args.bench, extracted=not args.schematic))
 

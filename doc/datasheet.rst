@@ -550,6 +550,10 @@ are the same, were the same to the digits shown.
      - at least 0 ns
      - 0.139 ns
      - ``macro_rw``, ff, extracted array (every corner judged)
+   * - read_wordline_open (own)
+     - at most 0.4 ns
+     - 0.335 ns
+     - ``decoder``, ss 1.08 V -40 C, extracted array
    * - read0_margin (own)
      - at least 100 mV
      - 441 mV

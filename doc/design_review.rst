@@ -367,8 +367,11 @@ specification.
      - ``edge_race`` is folded into ``macro_rw``, the keeper hold runs on a
        block-level deck, ``read_path`` runs at ss, -40 C only, and the
        rows of the close path and of read-0 margin ride on ``macro_rw``.
-       Power is preloaded by initial conditions, and the measurements after
-       each run keep one OpenBLAS thread.
+       Power and access are preloaded by initial conditions, the
+       wordline-driver fault is
+       judged on the decoder's one run at ss (row read_wordline_open, the
+       plan's budget of that stage) rather than on 10 ``read_path`` runs,
+       and the measurements after each run keep one OpenBLAS thread.
      - The CPU time of ``.ci/run`` in the README, and ``ci_time`` in
        ``signoff/pending`` while it is over.
    * - P1
@@ -451,10 +454,13 @@ bitline). Rows H1 to H5 are its findings and what was done.
      - Minor
      - The keeper deck counts, per word, the storage nodes more than 5% of
        VDD from their rail, and its figure rests on a measure that finds
-       nothing unless every count is zero. The power and standby benches
-       still write their words rather than preload them.
+       nothing unless every count is zero. The power deck, which now
+       preloads the inverse of each word, carries the same count. The
+       standby deck starts every cell at 0 by initial conditions with the
+       same node names and checks only that each node is at a rail, not
+       which, so it rests on the power deck's count in the same CI run.
      - ``keeper_hold`` (a copy with one cell preloaded wrong, run by hand,
-       gave no figure).
+       gave no figure); ``power`` at tt (figure t_preload).
    * - H5
      - The bench changes as planned still came to 178 to 199 CPU minutes.
      - Minor

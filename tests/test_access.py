@@ -10,6 +10,8 @@ VDD = 1.2
 TRIP = 0.9
 CYCLES = stimulus.sequence("access")
 EDGES = stimulus.edges(CYCLES)
+START = stimulus.preloaded("access")
+PRELOAD_NS = 34.5                                    # v(preload) rises, before the first measured read at 35 ns
 BUFFER_NS = 0.1                                      # clock source to pin, 50% at edge + 0.125 ns
 REN_NS = 0.4
 RWL_NS = {0: 0.3, 5: 0.35, 10: 0.45, 15: 0.4}        # after ren, per saved row
@@ -22,13 +24,13 @@ def pwl(points, time):
     return np.interp(time, times, values)
 
 
-def run(delays=None, dips=None, trip_output=None):
+def run(delays=None, dips=None, trip_output=None, preload_ns=PRELOAD_NS):
     """Vectors of an access run in which read cycle i settles bit b at delays[(i, b)] after the clock.
 
     A delay of None leaves that Q where it was. A column reading 0 sags by dips[(i, b)] in the high phase.
     """
     delays, dips = delays or {}, dips or {}
-    reads = {edge: word for edge, _, _, word in stimulus.expected_reads(CYCLES)}
+    reads = {edge: word for edge, _, _, word in stimulus.expected_reads(CYCLES, START)}
     clock_points = [(time + BUFFER_NS, VDD * high) for time, high in stimulus.clock_points(CYCLES)]
     ren, rwl = [(0.0, 0.0)], {row: [(0.0, 0.0)] for row in RWL_NS}
     rbl, q = {bit: [(0.0, VDD)] for bit in range(16)}, {bit: [(0.0, 0.0)] for bit in range(16)}
@@ -61,6 +63,7 @@ def run(delays=None, dips=None, trip_output=None):
         "v(clk)": pwl(clock_points, time),
         "v(xdut.ren)": pwl(ren, time),
         "v(rbl_ramp)": ramp,
+        "v(preload)": pwl([(0.0, 0.0), (preload_ns - 0.01, 0.0), (preload_ns + 0.01, 1.0), (stop, 1.0)], time),
         "v(xtrip.s)": np.clip(TRIP + 20 * (TRIP - ramp), 0, VDD) if trip_output is None else trip_output(ramp),
     }
     vectors |= {f"v(xdut.rwl{row})": pwl(points, time) for row, points in rwl.items()}
@@ -70,14 +73,14 @@ def run(delays=None, dips=None, trip_output=None):
 
 
 def measure(vectors):
-    return access.measure(vectors, CYCLES, VDD)
+    return access.measure(vectors, CYCLES, VDD, start=START)
 
 
 # KNOWN DELAYS
-# The measured reads are cycles 7 and 11 (all ones, rows 15 and 10) and 8 and 10 (all zeros, rows 0 and 5).
+# The measured reads are cycles 3 and 7 (all ones, rows 15 and 10) and 4 and 6 (all zeros, rows 0 and 5).
 
 def test_rising_data_and_its_stages():
-    figures = measure(run({(7, 3): 1.6}))
+    figures = measure(run({(3, 3): 1.6}))
 
     assert figures == pytest.approx({
         "access_ns": 1.6, "sense_trip_v": TRIP, "rbl_read0_min_v": VDD - 0.1, "read0_margin_mv": 200.0,
@@ -86,7 +89,7 @@ def test_rising_data_and_its_stages():
 
 
 def test_falling_data_has_no_bitline_stages():
-    figures = measure(run({(10, 12): 1.7}))
+    figures = measure(run({(6, 12): 1.7}))
 
     assert figures == pytest.approx({
         "access_ns": 1.7, "sense_trip_v": TRIP, "rbl_read0_min_v": VDD - 0.1, "read0_margin_mv": 200.0,
@@ -96,7 +99,7 @@ def test_falling_data_has_no_bitline_stages():
 
 @pytest.mark.parametrize("first, second", [(1.5, 1.8), (1.8, 1.5)])
 def test_slowest_column_in_either_order(first, second):
-    figures = measure(run({(11, 2): first, (11, 9): second}))
+    figures = measure(run({(7, 2): first, (7, 9): second}))
 
     assert figures["access_ns"] == pytest.approx(1.8, abs=1e-9)
     assert figures["trip_to_q_ns"] == pytest.approx(1.8 - 0.25 - 0.45 - 0.4, abs=1e-9)
@@ -104,7 +107,7 @@ def test_slowest_column_in_either_order(first, second):
 
 @pytest.mark.parametrize("first, second", [(1.5, 1.8), (1.8, 1.5)])
 def test_stages_follow_the_slowest_read(first, second):
-    figures = measure(run({(7, 4): first, (11, 4): second}))
+    figures = measure(run({(3, 4): first, (7, 4): second}))
 
     assert figures["access_ns"] == pytest.approx(1.8, abs=1e-9)
     assert figures["ren_to_rwl_ns"] == pytest.approx(RWL_NS[10] if second > first else RWL_NS[15], abs=1e-9)
@@ -112,33 +115,39 @@ def test_stages_follow_the_slowest_read(first, second):
 
 @pytest.mark.parametrize("first, second", [(0.15, 0.25), (0.25, 0.15)])
 def test_lowest_read0_bitline_in_either_order(first, second):
-    figures = measure(run(dips={(8, 1): first, (10, 6): second}))
+    figures = measure(run(dips={(4, 1): first, (6, 6): second}))
 
     assert figures["rbl_read0_min_v"] == pytest.approx(VDD - 0.25, abs=1e-9)
     assert figures["read0_margin_mv"] == pytest.approx(50.0, abs=1e-6)
 
 
 def test_bitline_below_the_trip_gives_a_negative_margin():
-    figures = measure(run(dips={(8, 14): 0.4}))
+    figures = measure(run(dips={(4, 14): 0.4}))
 
     assert figures["read0_margin_mv"] == pytest.approx(-100.0, abs=1e-6)
 
 
 def test_sag_of_an_unmeasured_read_does_not_count():
-    figures = measure(run(dips={(6, 0): 0.5}))
+    figures = measure(run(dips={(2, 0): 0.5}))
 
     assert figures["rbl_read0_min_v"] == pytest.approx(VDD - 0.1, abs=1e-9)
 
 
 # NO FIGURE
 
-@pytest.mark.parametrize("name", ["v(q3)", "v(clk)", "v(xdut.rbl15)", "v(xdut.ren)"])
+@pytest.mark.parametrize("name", ["v(q3)", "v(clk)", "v(xdut.rbl15)", "v(xdut.ren)", "v(preload)"])
 def test_missing_vector_fails(name):
     vectors = run()
     del vectors[name]
 
     with pytest.raises(ValueError, match="no " + re.escape(name)):
         measure(vectors)
+
+
+@pytest.mark.parametrize("preload_ns", [35.5, 200.0])
+def test_preload_not_checked_by_the_first_measured_read_fails(preload_ns):
+    with pytest.raises(ValueError, match="preloaded words were not all at their rails by the first measured read at 35.00 ns"):
+        measure(run(preload_ns=preload_ns))
 
 
 def test_missing_trip_ramp_fails():
@@ -158,7 +167,7 @@ def test_trip_ramp_must_cross_once(output, count):
         measure(run(trip_output=output))
 
 
-@pytest.mark.parametrize("index, bit, level", [(8, 5, 0), (11, 0, 1)])
+@pytest.mark.parametrize("index, bit, level", [(4, 5, 0), (7, 0, 1)])
 def test_q_that_never_settles_fails(index, bit, level):
     with pytest.raises(ValueError, match=f"q{bit} never settles at {level} for the read of word {CYCLES[index].address} "
                                          f"at {EDGES[index]:.2f} ns"):
@@ -167,10 +176,10 @@ def test_q_that_never_settles_fails(index, bit, level):
 
 def test_q_that_settles_after_the_strobe_fails():
     with pytest.raises(ValueError, match="q7 never settles"):
-        measure(run({(7, 7): 9.5}))
+        measure(run({(3, 7): 9.5}))
 
 
-@pytest.mark.parametrize("end_ns, read_ns", [(100.0, 105.0), (120.0, 115.0)])
+@pytest.mark.parametrize("end_ns, read_ns", [(60.0, 65.0), (80.0, 75.0)])
 def test_run_shorter_than_the_sequence_fails(end_ns, read_ns):
     vectors = run()
     kept = vectors["time"] <= end_ns * 1e-9
@@ -184,14 +193,14 @@ def test_clock_that_never_rises_fails():
     vectors = run()
     vectors["v(clk)"] = np.zeros(vectors["time"].size)
 
-    with pytest.raises(ValueError, match="no rising clock at 75.00 ns"):
+    with pytest.raises(ValueError, match="no rising clock at 35.00 ns"):
         measure(vectors)
 
 
 # COMMAND LINE
 
 def test_command_prints_the_figures(tmp_path, write_raw, monkeypatch, capsys):
-    path = write_raw(tmp_path / "access.raw", run({(8, 11): 1.45}))
+    path = write_raw(tmp_path / "access.raw", run({(4, 11): 1.45}))
     monkeypatch.setattr(sys, "argv", ["access", str(path), "--vdd", str(VDD)])
 
     access.main()

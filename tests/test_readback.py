@@ -12,7 +12,7 @@ ACCESS_NS = 1.5
 def run_of(name, step_ns=0.5):
     """A Q for every bit that takes each read's word ACCESS_NS after its edge and holds it."""
     cycles = stimulus.sequence(name)
-    reads = stimulus.expected_reads(cycles)
+    reads = stimulus.expected_reads(cycles, stimulus.preloaded(name))
     changes = [edge + ACCESS_NS for edge, _, _, _ in reads]
     time = np.union1d(np.arange(0.0, stimulus.stop_ns(cycles) + step_ns / 2, step_ns), changes)
     vectors = {"time": time * 1e-9}

@@ -42,7 +42,7 @@ def test_windows_run_edge_to_edge():
 
 
 def test_windows_of_the_benches():
-    assert stimulus.windows(stimulus.sequence("access")) == [(75.0, 95.0), (105.0, 125.0)]
+    assert stimulus.windows(stimulus.sequence("access")) == [(35.0, 55.0), (65.0, 85.0)]
     assert stimulus.windows(stimulus.sequence("power")) == [(25.0, 345.0)]
     assert stimulus.windows(stimulus.sequence("macro_rw")) == []
 
@@ -52,7 +52,7 @@ def test_reset_cycles_come_first_and_an_idle_last():
 
     assert [cycle.reset for cycle in cycles[:3]] == [True, True, False]
     assert cycles[-1] == idle()
-    assert len(cycles) == 2 + 10 + 1
+    assert len(cycles) == 2 + 6 + 1
 
 
 # MEMORY MODEL
@@ -135,7 +135,7 @@ def test_enables_move_at_their_own_setup_limit():
 
 def test_access_reads_alternate_in_every_column():
     cycles = stimulus.sequence("access")
-    reads = stimulus.expected_reads(cycles)
+    reads = stimulus.expected_reads(cycles, stimulus.preloaded("access"))
     measured = {edge for edge, cycle in zip(stimulus.edges(cycles), cycles) if cycle.measured}
 
     for before, after in zip(reads, reads[1:]):
@@ -145,15 +145,32 @@ def test_access_reads_alternate_in_every_column():
 
 
 @pytest.mark.parametrize("name", stimulus.SEQUENCES)
-def test_every_read_follows_a_write_of_its_word(name):
-    written = set()
+def test_every_read_follows_a_write_or_a_preload_of_its_word(name):
+    written = set(stimulus.preloaded(name) or {})
     for cycle in stimulus.sequence(name):
         if cycle.en and not cycle.reset:
             if cycle.we:
                 written.add(cycle.address)
             else:
                 assert cycle.address in written
-    assert stimulus.expected_reads(stimulus.sequence(name))
+    assert stimulus.expected_reads(stimulus.sequence(name), stimulus.preloaded(name))
+
+
+def test_a_sequence_without_preload_reads_only_written_words():
+    assert stimulus.preloaded("macro_rw") is None
+    with pytest.raises(ValueError, match="reads word 0 before any write"):
+        stimulus.expected_reads(stimulus.sequence("access"))
+
+
+def test_access_preloads_ones_in_words_15_and_10_and_zeros_elsewhere():
+    start = stimulus.preloaded("access")
+    text = stimulus.include(stimulus.sequence("access"), "access")
+
+    assert start == {word: FULL if word in (10, 15) else 0 for word in range(stimulus.WORDS)}
+    assert ".ic v(xdut.xarray.xc0_xb15_q)={vdd} v(xdut.xarray.xc0_xb15_qb)=0" in text
+    assert ".ic v(xdut.xarray.xc0_xb5_q)=0 v(xdut.xarray.xc0_xb5_qb)={vdd}" in text
+    assert "bpreload preload 0 v = v(start)" in text
+    assert "vstart start 0 PWL(0 0 34.5000n 0 34.5100n 1)" in text
 
 
 # PWL SOURCES
@@ -267,7 +284,7 @@ def test_every_cell_starts_from_an_initial_condition(name):
     text = stimulus.include(stimulus.sequence(name), name)
 
     assert text.count(".ic ") == stimulus.WORDS * stimulus.BITS
-    assert ".ic v(xdut.xarray.xc15_xb15_q)=0 v(xdut.xarray.xc15_xb15_qb)={vdd}" in text
+    assert ".ic v(xdut.xarray.xc15_xb13_q)=0 v(xdut.xarray.xc15_xb13_qb)={vdd}" in text
 
 
 # RESET DURING A WRITE

@@ -73,6 +73,7 @@ read_access_mismatch the slowest of 10 samples. The open items are in
 | precharge_open_order (own row) | at least 0 ns | 0.026 ns | macro_rw, ff, extracted array (judged at every corner) |
 | precharge_close_order (own row) | at least 0 ns | 0.139 ns | macro_rw, ff, extracted array (judged at every corner) |
 | read0_margin (own row) | at least 100 mV | 441 mV | macro_rw, sf 1.08 V -40 C, extracted array |
+| read_wordline_open (own row) | at most 0.4 ns | 0.335 ns | decoder, ss 1.08 V -40 C, extracted array |
 | read_access_mismatch (own row) | at most 1.15 ns | 0.847 ns | read_path, ss -40 C, extracted array, 10 samples |
 | standby_controller (own row) | at most 0.5 nA a bit | 0.384 nA | standby_controller, ff 1.2 V 27 C, routed controller |
 | rbl_fall (array's row) | at most 0.25 ns | 0.218 ns | array_rbl, ss 1.08 V -40 C, extracted array |
@@ -197,7 +198,7 @@ project. Its first lines say that it is a deliberate test bug.
 | Fault | Slip | Caught by |
 |---|---|---|
 | read_gate_on_qb | the bitcell's read buffer gated by qb instead of q | read_current_ratio (ion_ioff) |
-| wordline_driver_narrow | each wordline driver's PMOS at 0.32 um for 3.20 um; the model's access at tt moves from 0.708 to 0.986 ns | read_access_mismatch (read_path at ss, -40 C) |
+| wordline_driver_narrow | each wordline driver's PMOS at 0.32 um for 3.20 um, a slipped decimal point | read_wordline_open (decoder at ss) |
 | data_latch_ignores_returns | the controller's data latches ignore the far-end returns | controller_bench |
 | one_tie_row | the array's tie row drawn at the bottom only | the project's rule script (LU.b), in the array's configuration |
 | read_access_long | the bitcell schematic's read access device at l=1.3 um | LVS, in the array's configuration |
@@ -206,11 +207,14 @@ read_access_long is also a listed miss at the macro level. It moved the
 model's access at tt from 0.728 to 0.929 ns in a run by hand on an earlier
 controller netlist, while every row of the macro, which simulates the drawn
 array, stays where it was. Only the goal on the model's agreement moves, and
-signoff takes no goal as a fault's catch. The wordline-driver fault moved the
-model's access at tt to 0.986 ns, against 0.708 ns in CI, in a `signoff sim`
-run of the model bench on a patched copy on 2026-12-25. In the CI run at b059c9f it gave 1.58 to 1.77 ns from
-`ren` to the last Q in 11 of the 20 `read_path` runs at ss, against 1.15 ns,
-and no complete read in the other 9.
+signoff takes no goal as a fault's catch. The wordline-driver fault opens
+the read wordline 0.781 ns after `ren` at ss, against 0.335 ns and the
+plan's 0.4 ns budget for that stage, in a `signoff sim` run of the decoder
+bench on a patched copy on 2026-12-25. It was caught before on
+read_access_mismatch: in the CI run at commit 08a7cd8 it gave 1.969 ns from
+`ren` to the last Q in one of the 10 `read_path` runs at ss, -40 C, against
+1.15 ns, and no complete read in the other 9. Those 10 runs took 7.3 minutes,
+the decoder's one run about 1.2.
 
 ## Layout of the repository
 
