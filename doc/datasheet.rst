@@ -439,10 +439,11 @@ Results
 -------
 
 Every row of the specification and the project's own rows, from ``.ci/run``
-on a clean clone of commit CIRUN on 2026-12-25 (``signoff run`` of both
+on a clean clone of commit 09aa33e on 2026-12-25 (``signoff run`` of both
 configurations). Every row was met and both configurations ended with
-SIGNOFF PASS. Figures of commit 08a7cd8's CI run, whose circuits and benches
-are the same, were the same to the digits shown.
+SIGNOFF PASS. The CI run at commit 08a7cd8, with the same circuits and
+before the access bench preloaded its words, gave every figure here the
+same to the digits shown, and had no read_wordline_open row.
 
 .. list-table::
    :header-rows: 1

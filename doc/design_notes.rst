@@ -349,3 +349,12 @@ every core at import: ``import numpy`` took 0.80 CPU-seconds on this 8-core
 machine, 0.16 with one thread, and the sign-off runs a measurement for each
 of its 500 bitcell samples, about 6.7 CPU minutes in all. The package now
 sets one OpenBLAS and OpenMP thread unless the caller sets another number.
+The next CI run, at commit a4a98f2, took 180.0 CPU minutes all the same:
+its ngspice runs, on the same decks, took 171.0 minutes against 163.1, so a
+whole run varies by about 5% here and a run near the limit can land either
+side. The access deck now preloads its four words by initial conditions,
+with the power deck's count of storage nodes off their rails as a guard, so
+it runs 9 cycles instead of 13, and the wordline-driver fault is judged on
+the decoder's one run at ss (row read_wordline_open, at most the plan's
+0.4 ns for that stage; the fault gives 0.781 ns) instead of 10 ``read_path``
+runs. The CI run at commit 09aa33e took 165.2 CPU minutes.

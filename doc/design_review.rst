@@ -343,9 +343,10 @@ specification.
      - The precharge overlap is gone (X1), and the 16 hold multiplexers of
        the write data latches and their two select buffers are removed,
        since those latches already hold through their gated clocks.
-     - ``power`` at tt (row average_power); ``controller_power`` and a copy
-       of the power deck with one supply per block, run by hand (design
-       notes).
+     - ``power`` at tt (row average_power): 211.3 uW in the CI run at
+       commit 09aa33e. ``controller_power`` and a copy of the power deck
+       with one supply a part, run by hand: controller 106.6 uW, periphery
+       101.1 uW, array 3.6 uW (design notes).
    * - X3
      - ``access`` at tt, -40 C, 1.32 V stopped with a timestep too small at
        105.8 ns, in a steady high phase.
@@ -372,8 +373,8 @@ specification.
        judged on the decoder's one run at ss (row read_wordline_open, the
        plan's budget of that stage) rather than on 10 ``read_path`` runs,
        and the measurements after each run keep one OpenBLAS thread.
-     - The CPU time of ``.ci/run`` in the README, and ``ci_time`` in
-       ``signoff/pending`` while it is over.
+     - The CPU time of ``.ci/run`` in the README: 165.2 CPU minutes and
+       26.1 minutes of wall time on 8 cores at commit 09aa33e.
    * - P1
      - A faster close alone does not give 333 MHz, because the address
        latches still wait for the far-end returns.

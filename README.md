@@ -34,7 +34,7 @@ run that covers each finding in [doc/design_review.rst](doc/design_review.rst).
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit CIRUN with an
+The figures are from `.ci/run` on a clean clone of commit 09aa33e with an
 empty HOME on 2026-12-25 (`signoff run` of both configurations). Both
 configurations ended with SIGNOFF PASS, every row was met, and all five
 planted faults were caught. Every bench that holds the array simulates the
@@ -43,8 +43,10 @@ column's neighbours. The decoder, precharge, sense and write drivers are
 simulated from their schematics with estimated wire loads between blocks, and
 the controller from its routed netlist with the routed wire capacitance.
 Mismatch rows are mean minus 3 sigma of 50 samples a corner, and
-read_access_mismatch the slowest of 10 samples. The open items are in
-`signoff/pending`: the plan's aim of a 333 MHz 50% clock, and CPUTIME_PENDING.
+read_access_mismatch the slowest of 10 samples. The open items in
+`signoff/pending` are the plan's aim of a 333 MHz 50% clock and the
+specification's two variants, which come later. The run took 165.2 CPU
+minutes (CPU time, below).
 
 | Row | Specification | dav8t | Run (bench, corner, source) |
 |---|---|---|---|
@@ -148,47 +150,65 @@ Debian tools and then runs the same two commands.
 
 ## CPU time
 
-The whole of `.ci/run` on a clean clone of commit b059c9f with an empty HOME
-took 46.8 minutes of wall time and 304.5 minutes of user CPU time on 8 cores
-on 2026-12-25, with nothing else running on the machine. This is over the
-plan's 200 core-minutes and CI's aim of 30 minutes, and on a 2-core machine
-the run would not end inside CI's 120 minutes. `signoff/pending` lists it. A
-second run on a clean clone of commit 5efa68d, whose circuits and benches
-are the same, took 44.0 minutes and 286.3 CPU minutes and also ended with
-SIGNOFF PASS on both configurations.
+The whole of `.ci/run` on a clean clone of commit 09aa33e with an empty HOME
+took 26.1 minutes of wall time and 165.2 minutes of CPU time (user 163.6 and
+system 1.6, from `/usr/bin/time -v`) on 8 cores on 2026-12-25, with nothing
+else running on the machine. That is within the plan's 170 CPU minutes and
+CI's 30 minutes of wall time, and over the plan's aim of 150. It was not run
+on a 2-core machine; there the same work is at least 83 minutes, inside CI's
+120 if the runs keep both cores busy, since the longest run, `macro_rw` at
+ss, takes 22.6 minutes alone.
+
+Each run of `.ci/run`, on a clean clone with an empty HOME and nothing else
+running:
+
+| Commit | Change | Wall minutes | CPU minutes |
+|---|---|---|---|
+| b059c9f | the sign-off as first built | 46.8 | 304.5 |
+| 5efa68d | the same circuits and benches | 44.0 | 286.3 |
+| b430841 | the design review's benches (figure from the issue that asked for this work) | 43.4 | 270.3 |
+| 08a7cd8 | edge cases in the function run, keeper hold on a block-level deck, read_path at ss, -40 C alone, power preloaded, project rows at the corners where they bind | 28.5 | 170.8 |
+| a4a98f2 | the measurements keep one OpenBLAS thread | 29.8 | 180.0 |
+| 09aa33e | access preloaded, the wordline-driver fault judged on the decoder's run | 26.1 | 165.2 |
+
+The runs of a4a98f2 and 08a7cd8 had the same decks, yet the ngspice runs
+took 171.0 minutes in the first and 163.1 in the second, so a whole CI run
+varies by about 5% on this machine; 165.2 is about 3% under the limit.
 
 The time of each run, from its deck being written to its log's last line, in
-that CI run with up to 8 runs at once:
+the CI run at 09aa33e with up to 8 runs at once:
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| macro_rw | 5 | 121.3 | 25.5 |
-| edge_race | 5 | 51.9 | 10.8 |
-| keeper_hold | 4 | 34.8 | 9.0 |
-| access | 4 | 22.6 | 6.1 |
-| power | 1 | 18.2 | 18.2 |
-| read_path | 20 | 15.4 | 1.0 |
-| standby | 1 | 11.9 | 11.9 |
-| bitcell | 500 | 4.0 | under 0.1 |
+| macro_rw | 5 | 108.4 | 22.6 |
+| power | 1 | 10.7 | 10.7 |
+| access | 3 | 10.4 | 3.7 |
+| read_path | 10 | 7.2 | 0.8 |
+| standby | 1 | 6.3 | 6.3 |
+| keeper_hold | 4 | 6.3 | 1.7 |
+| bitcell | 500 | 3.2 | under 0.1 |
+| array_rbl (array's configuration) | 3 | 2.5 | 0.8 |
+| decoder | 1 | 1.0 | 1.0 |
+| the wordline-driver fault (decoder) | 1 | 1.1 | 1.1 |
+| standby_controller, ion_ioff, the read-gate fault | 5 | 0.1 | 0.1 |
 
-The planted faults took 8.2 minutes of wall time, most of it in the 20
-`read_path` runs of the wordline-driver fault. The whole-macro decks hold
-about 3,300 PSP devices: 2,230 in the macro's blocks and extracted array, 910
-in the routed controller's kit cells, and the bench's buffers and loads.
+These add to 157.4 minutes. The rest, about 8 minutes, is the controller's
+flow (in `make all` and again in `controller_flow`), the model bench's three
+short decks and Icarus, the controller benches, the tests and the
+measurements after each run. The `macro_rw` deck of that run holds 3,844
+MOS devices, counted through its subcircuits by a script run by hand: 2,920
+in the macro's blocks and extracted array (2,048 of them in the array), 774
+in the routed controller's kit cells and 150 in the bench's buffers, loads
+and trip-point sense.
 
-Three changes of step control were tried on the first 160 ns of `macro_rw`
-at tt, by hand on 2026-12-25, three runs at once and then two, beside other
-runs on the machine, so each saving is rough. The deck as it stands took
-4.6 minutes, 83% of it in loading the matrix, that is, evaluating the devices
-at each Newton iteration (about 23 ms an iteration). Against it, tmax of 1 ns
-instead of 250 ps saved 9%, trtol=10 saved 10%, the trapezoidal method saved
-6%, and tmax and trtol together saved 9%. None comes near the factor of 1.5
-that the budget needs, so none was taken. The runs of the specification's own
-rows (`macro_rw` at five corners, `power`, `access` at ss and tt, `standby`,
-`bitcell`) take about 175 minutes, and the design review's own rows
-(`edge_race`, `keeper_hold`, `read_path` and `access` at sf) about 108 more.
-With the whole array in transistors and every row kept, the budget is out of
-reach, and the row stays unmet in `signoff/pending` with its best figure.
+The function run at five corners is the specification's own and takes two
+thirds of the total. Its cost is per edge: in an earlier test on its first
+160 ns at tt a step of at most 1 ns instead of 250 ps saved 9%, trtol=10
+10% and the trapezoidal method 6%. The whole run at ss and ff with the 1 ns
+step, run by hand beside four other runs, gave every figure within 0.5% in
+22.5 and 19.7 minutes, against 22.5 and 19.9 in the CI run at 08a7cd8 beside
+seven, and `power` with it took 10.9 minutes alone against 10.7 to 11.0 in
+CI, so no step change was taken.
 
 ## Planted faults
 
