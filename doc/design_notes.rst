@@ -272,7 +272,7 @@ on every node (``rshunt=1e12``) in 328 seconds, the cost of a normal run.
 The two gave an access of 0.572 and 0.575 ns. A conductance that ngspice's
 gmin does not add was missing somewhere in the circuit, most likely on a
 node held only by channels that are off at -40 C, and the node that ngspice
-names is only where the step failed. We did not find which node it was. The
+names is only where the step failed. Which node it was is not known. The
 access deck now sets ``rshunt=1e12``, and the curve has the point again.
 
 Wordlines closed slowly
@@ -353,7 +353,7 @@ The next CI run, at commit a4a98f2, took 180.0 CPU minutes all the same:
 its ngspice runs, on the same decks, took 171.0 minutes against 163.1, so a
 whole run varies by about 5% here and a run near the limit can land either
 side. The access deck now preloads its four words by initial conditions,
-with the power deck's count of storage nodes off their rails as a guard, so
+guarded by the same count of storage nodes off their rails as the power deck, so
 it runs 9 cycles instead of 13, and the wordline-driver fault is judged on
 the decoder's one run at ss (row read_wordline_open, at most the plan's
 0.4 ns for that stage; the fault gives 0.781 ns) instead of 10 ``read_path``

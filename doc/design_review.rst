@@ -396,7 +396,8 @@ specification.
      - The plan's additions do not fit the CPU budget.
      - Serious
      - Rows that share a corner and a sequence share one whole-macro run,
-       and the CPU item stays pending while over.
+       and the CPU time of each CI run is measured (165.2 CPU minutes at
+       commit 09aa33e).
      - As X5.
 
 Review of the close-path change

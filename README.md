@@ -207,8 +207,8 @@ thirds of the total. Its cost is per edge: in an earlier test on its first
 10% and the trapezoidal method 6%. The whole run at ss and ff with the 1 ns
 step, run by hand beside four other runs, gave every figure within 0.5% in
 22.5 and 19.7 minutes, against 22.5 and 19.9 in the CI run at 08a7cd8 beside
-seven, and `power` with it took 10.9 minutes alone against 10.7 to 11.0 in
-CI, so no step change was taken.
+seven, and `power` with it took 10.9 minutes beside at most one other run
+against 10.7 to 11.0 in the three CI runs, so no step change was taken.
 
 ## Planted faults
 
@@ -234,7 +234,7 @@ bench on a patched copy on 2026-12-25. It was caught before on
 read_access_mismatch: in the CI run at commit 08a7cd8 it gave 1.969 ns from
 `ren` to the last Q in one of the 10 `read_path` runs at ss, -40 C, against
 1.15 ns, and no complete read in the other 9. Those 10 runs took 7.3 minutes,
-the decoder's one run about 1.2.
+the decoder's one run 1.1 in the CI run at 09aa33e.
 
 ## Layout of the repository
 
