@@ -170,10 +170,13 @@ running:
 | 08a7cd8 | edge cases in the function run, keeper hold on a block-level deck, read_path at ss, -40 C alone, power preloaded, project rows at the corners where they bind | 28.5 | 170.8 |
 | a4a98f2 | the measurements keep one OpenBLAS thread | 29.8 | 180.0 |
 | 09aa33e | access preloaded, the wordline-driver fault judged on the decoder's run | 26.1 | 165.2 |
+| 15ef98f | documents only, the code of 09aa33e | 26.6 | 168.2 |
 
 The runs of a4a98f2 and 08a7cd8 had the same decks, yet the ngspice runs
 took 171.0 minutes in the first and 163.1 in the second, so a whole CI run
-varies by about 5% on this machine; 165.2 is about 3% under the limit.
+varies by about 5% on this machine. 165.2 is about 3% under the limit, and
+the last run, at 15ef98f, took 168.2, 1% under it, and gave every figure of
+both configurations the same as the run at 09aa33e.
 
 The time of each run, from its deck being written to its log's last line, in
 the CI run at 09aa33e with up to 8 runs at once:
