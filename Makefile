@@ -15,10 +15,10 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # The sign-off's last line is its verdict. Only SIGNOFF PASS is signed off.
-# The array's own configuration runs first, since the macro simulates the
-# array that it extracts.
+# Each drawn block's own configuration runs first, then the core's, since the
+# macro simulates the blocks that they extract.
 check: all test rules
-	signoff run signoff/dav8t_array.toml
+	for block in $(BLOCKS) core; do signoff run signoff/dav8t_$$block.toml || exit 1; done
 	signoff run signoff/dav8t.toml
 
 clean:
@@ -29,17 +29,31 @@ clean:
 netlists:
 	$(PYTHON) spice/gen_array.py
 
-# ARRAY LAYOUT
-layout: build/layout/dav8t_array.gds
+# LAYOUT
+# One script a block, and the core from the drawn blocks. Every drawn block
+# also passes the project's own rule script.
+BLOCKS = array decoder precharge sense write_driver
+LAYOUT_COMMON = layout/tech.py layout/floorplan.py
+BLOCK_GDS = $(BLOCKS:%=build/layout/dav8t_%.gds)
+CORE_GDS = build/layout/dav8t_core.gds
 
-build/layout/dav8t_array.gds: layout/draw_array.py
-	$(KLAYOUT_PYTHON) layout/draw_array.py $@
+layout: $(BLOCK_GDS) $(CORE_GDS)
 
-rules: build/layout/dav8t_array.gds
-	$(PYTHON) layout/rules.py $< --top dav8t_array
+build/layout/dav8t_%.gds: layout/draw_%.py $(LAYOUT_COMMON)
+	$(KLAYOUT_PYTHON) $< $@
 
-doc-layout: build/layout/dav8t_array.gds
+$(CORE_GDS): layout/draw_core.py $(BLOCKS:%=layout/draw_%.py) $(LAYOUT_COMMON)
+	$(KLAYOUT_PYTHON) layout/draw_core.py $@
+
+rules: $(BLOCK_GDS) $(CORE_GDS)
+	for block in $(BLOCKS) core; do \
+		echo "rules: dav8t_$$block"; \
+		$(PYTHON) layout/rules.py build/layout/dav8t_$$block.gds --top dav8t_$$block || exit 1; \
+	done
+
+doc-layout: build/layout/dav8t_array.gds $(CORE_GDS)
 	$(KLAYOUT_PYTHON) layout/draw_array.py $< --png doc
+	$(KLAYOUT_PYTHON) layout/draw_core.py $(CORE_GDS) --png doc
 
 # STIMULUS
 STIMULI = macro_rw power access standby keeper_hold edge_race reset_write

@@ -6,6 +6,7 @@ dav8t access: clock edge to valid data, each measured read after a read of the o
 .include ../spice/dav8t_precharge.spice
 .include ../spice/dav8t_sense.spice
 .include ../spice/dav8t_write_driver.spice
+.include ../spice/dav8t_core.spice
 .include ../spice/dav8t.spice
 .include ../build/ctrl/dav8t_ctrl.spice
 .include ../build/stim/access.inc
@@ -76,13 +77,13 @@ xltrip qltrip qtrip vtb 0 sg13g2_inv_1
 * measurement takes no figure unless v(preload) rises before the first
 * measured read.
 .tran 10p {tstop} 0 100p
-.save v(clk) v(xdut.ren) v(xdut.rwl0) v(xdut.rwl5) v(xdut.rwl10) v(xdut.rwl15) v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6) v(xdut.rbl7) v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13) v(xdut.rbl14) v(xdut.rbl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(rbl_ramp) v(xtrip.s) v(preload)
+.save v(clk) v(xdut.ren) v(xdut.xcore.rwl0) v(xdut.xcore.rwl5) v(xdut.xcore.rwl10) v(xdut.xcore.rwl15) v(xdut.xcore.rbl0) v(xdut.xcore.rbl1) v(xdut.xcore.rbl2) v(xdut.xcore.rbl3) v(xdut.xcore.rbl4) v(xdut.xcore.rbl5) v(xdut.xcore.rbl6) v(xdut.xcore.rbl7) v(xdut.xcore.rbl8) v(xdut.xcore.rbl9) v(xdut.xcore.rbl10) v(xdut.xcore.rbl11) v(xdut.xcore.rbl12) v(xdut.xcore.rbl13) v(xdut.xcore.rbl14) v(xdut.xcore.rbl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(rbl_ramp) v(xtrip.s) v(preload)
 
 .control
 run
-linearize v(clk) v(xdut.ren) v(xdut.rwl0) v(xdut.rwl5) v(xdut.rwl10) v(xdut.rwl15) v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6) v(xdut.rbl7) v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13) v(xdut.rbl14) v(xdut.rbl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(rbl_ramp) v(xtrip.s) v(preload)
+linearize v(clk) v(xdut.ren) v(xdut.xcore.rwl0) v(xdut.xcore.rwl5) v(xdut.xcore.rwl10) v(xdut.xcore.rwl15) v(xdut.xcore.rbl0) v(xdut.xcore.rbl1) v(xdut.xcore.rbl2) v(xdut.xcore.rbl3) v(xdut.xcore.rbl4) v(xdut.xcore.rbl5) v(xdut.xcore.rbl6) v(xdut.xcore.rbl7) v(xdut.xcore.rbl8) v(xdut.xcore.rbl9) v(xdut.xcore.rbl10) v(xdut.xcore.rbl11) v(xdut.xcore.rbl12) v(xdut.xcore.rbl13) v(xdut.xcore.rbl14) v(xdut.xcore.rbl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(rbl_ramp) v(xtrip.s) v(preload)
 set filetype=ascii
-write access.raw v(clk) v(xdut.ren) v(xdut.rwl0) v(xdut.rwl5) v(xdut.rwl10) v(xdut.rwl15) v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6) v(xdut.rbl7) v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13) v(xdut.rbl14) v(xdut.rbl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(rbl_ramp) v(xtrip.s) v(preload)
+write access.raw v(clk) v(xdut.ren) v(xdut.xcore.rwl0) v(xdut.xcore.rwl5) v(xdut.xcore.rwl10) v(xdut.xcore.rwl15) v(xdut.xcore.rbl0) v(xdut.xcore.rbl1) v(xdut.xcore.rbl2) v(xdut.xcore.rbl3) v(xdut.xcore.rbl4) v(xdut.xcore.rbl5) v(xdut.xcore.rbl6) v(xdut.xcore.rbl7) v(xdut.xcore.rbl8) v(xdut.xcore.rbl9) v(xdut.xcore.rbl10) v(xdut.xcore.rbl11) v(xdut.xcore.rbl12) v(xdut.xcore.rbl13) v(xdut.xcore.rbl14) v(xdut.xcore.rbl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(rbl_ramp) v(xtrip.s) v(preload)
 .endc
 
 .end

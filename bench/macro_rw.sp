@@ -6,6 +6,7 @@ dav8t macro_rw: the checkerboard and its inverse written and read back at 100 MH
 .include ../spice/dav8t_precharge.spice
 .include ../spice/dav8t_sense.spice
 .include ../spice/dav8t_write_driver.spice
+.include ../spice/dav8t_core.spice
 .include ../spice/dav8t.spice
 .include ../build/ctrl/dav8t_ctrl.spice
 .include ../build/stim/macro_rw.inc
@@ -69,17 +70,17 @@ xltrip qltrip qtrip vtb 0 sg13g2_inv_1
 * that a wordline pulse of 10 ps is not lost. The stimulus file adds the
 * write bitlines and the storage nodes of the written rows.
 .tran 100p {tstop} 0 250p
-.save v(clk) v(xdut.ren) v(xdut.wen) v(xdut.xpre.pre) v(rbl_ramp) v(xtrip.s)
+.save v(clk) v(xdut.ren) v(xdut.wen) v(xdut.xcore.xpre.pre) v(rbl_ramp) v(xtrip.s)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
 + v(q15)
-.save v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6)
-+ v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13)
-+ v(xdut.rwl14) v(xdut.rwl15) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4)
-+ v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11)
-+ v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
-.save v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6)
-+ v(xdut.rbl7) v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13)
-+ v(xdut.rbl14) v(xdut.rbl15)
+.save v(xdut.xcore.rwl0) v(xdut.xcore.rwl1) v(xdut.xcore.rwl2) v(xdut.xcore.rwl3) v(xdut.xcore.rwl4) v(xdut.xcore.rwl5) v(xdut.xcore.rwl6)
++ v(xdut.xcore.rwl7) v(xdut.xcore.rwl8) v(xdut.xcore.rwl9) v(xdut.xcore.rwl10) v(xdut.xcore.rwl11) v(xdut.xcore.rwl12) v(xdut.xcore.rwl13)
++ v(xdut.xcore.rwl14) v(xdut.xcore.rwl15) v(xdut.xcore.wwl0) v(xdut.xcore.wwl1) v(xdut.xcore.wwl2) v(xdut.xcore.wwl3) v(xdut.xcore.wwl4)
++ v(xdut.xcore.wwl5) v(xdut.xcore.wwl6) v(xdut.xcore.wwl7) v(xdut.xcore.wwl8) v(xdut.xcore.wwl9) v(xdut.xcore.wwl10) v(xdut.xcore.wwl11)
++ v(xdut.xcore.wwl12) v(xdut.xcore.wwl13) v(xdut.xcore.wwl14) v(xdut.xcore.wwl15)
+.save v(xdut.xcore.rbl0) v(xdut.xcore.rbl1) v(xdut.xcore.rbl2) v(xdut.xcore.rbl3) v(xdut.xcore.rbl4) v(xdut.xcore.rbl5) v(xdut.xcore.rbl6)
++ v(xdut.xcore.rbl7) v(xdut.xcore.rbl8) v(xdut.xcore.rbl9) v(xdut.xcore.rbl10) v(xdut.xcore.rbl11) v(xdut.xcore.rbl12) v(xdut.xcore.rbl13)
++ v(xdut.xcore.rbl14) v(xdut.xcore.rbl15)
 
 .control
 run

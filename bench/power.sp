@@ -6,6 +6,7 @@ dav8t power: average power of macro and controller, alternating checkerboard wri
 .include ../spice/dav8t_precharge.spice
 .include ../spice/dav8t_sense.spice
 .include ../spice/dav8t_write_driver.spice
+.include ../spice/dav8t_core.spice
 .include ../spice/dav8t.spice
 .include ../build/ctrl/dav8t_ctrl.spice
 .include ../build/stim/power.inc

@@ -6,6 +6,7 @@ dav8t reset_write: reset falls around and during a write of word 5 at six points
 .include ../spice/dav8t_precharge.spice
 .include ../spice/dav8t_sense.spice
 .include ../spice/dav8t_write_driver.spice
+.include ../spice/dav8t_core.spice
 .include ../spice/dav8t.spice
 .include ../build/ctrl/dav8t_ctrl.spice
 .include ../build/stim/reset_write.inc
@@ -61,13 +62,13 @@ cq15 q15 0 10f
 .tran 100p {tstop} 0 250p
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 * Word 5 and its write wordline, to see where each cut write left its cells
-.save v(xdut.xarray.xc0_xb5_q) v(xdut.xarray.xc1_xb5_q) v(xdut.xarray.xc2_xb5_q) v(xdut.xarray.xc3_xb5_q) v(xdut.xarray.xc4_xb5_q) v(xdut.xarray.xc5_xb5_q) v(xdut.xarray.xc6_xb5_q) v(xdut.xarray.xc7_xb5_q) v(xdut.xarray.xc8_xb5_q) v(xdut.xarray.xc9_xb5_q) v(xdut.xarray.xc10_xb5_q) v(xdut.xarray.xc11_xb5_q) v(xdut.xarray.xc12_xb5_q) v(xdut.xarray.xc13_xb5_q) v(xdut.xarray.xc14_xb5_q) v(xdut.xarray.xc15_xb5_q) v(xdut.wwl5)
+.save v(xdut.xcore.xarray.xc0_xb5_q) v(xdut.xcore.xarray.xc1_xb5_q) v(xdut.xcore.xarray.xc2_xb5_q) v(xdut.xcore.xarray.xc3_xb5_q) v(xdut.xcore.xarray.xc4_xb5_q) v(xdut.xcore.xarray.xc5_xb5_q) v(xdut.xcore.xarray.xc6_xb5_q) v(xdut.xcore.xarray.xc7_xb5_q) v(xdut.xcore.xarray.xc8_xb5_q) v(xdut.xcore.xarray.xc9_xb5_q) v(xdut.xcore.xarray.xc10_xb5_q) v(xdut.xcore.xarray.xc11_xb5_q) v(xdut.xcore.xarray.xc12_xb5_q) v(xdut.xcore.xarray.xc13_xb5_q) v(xdut.xcore.xarray.xc14_xb5_q) v(xdut.xcore.xarray.xc15_xb5_q) v(xdut.xcore.wwl5)
 
 .control
 run
-linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xarray.xc0_xb5_q) v(xdut.xarray.xc1_xb5_q) v(xdut.xarray.xc2_xb5_q) v(xdut.xarray.xc3_xb5_q) v(xdut.xarray.xc4_xb5_q) v(xdut.xarray.xc5_xb5_q) v(xdut.xarray.xc6_xb5_q) v(xdut.xarray.xc7_xb5_q) v(xdut.xarray.xc8_xb5_q) v(xdut.xarray.xc9_xb5_q) v(xdut.xarray.xc10_xb5_q) v(xdut.xarray.xc11_xb5_q) v(xdut.xarray.xc12_xb5_q) v(xdut.xarray.xc13_xb5_q) v(xdut.xarray.xc14_xb5_q) v(xdut.xarray.xc15_xb5_q) v(xdut.wwl5)
+linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xcore.xarray.xc0_xb5_q) v(xdut.xcore.xarray.xc1_xb5_q) v(xdut.xcore.xarray.xc2_xb5_q) v(xdut.xcore.xarray.xc3_xb5_q) v(xdut.xcore.xarray.xc4_xb5_q) v(xdut.xcore.xarray.xc5_xb5_q) v(xdut.xcore.xarray.xc6_xb5_q) v(xdut.xcore.xarray.xc7_xb5_q) v(xdut.xcore.xarray.xc8_xb5_q) v(xdut.xcore.xarray.xc9_xb5_q) v(xdut.xcore.xarray.xc10_xb5_q) v(xdut.xcore.xarray.xc11_xb5_q) v(xdut.xcore.xarray.xc12_xb5_q) v(xdut.xcore.xarray.xc13_xb5_q) v(xdut.xcore.xarray.xc14_xb5_q) v(xdut.xcore.xarray.xc15_xb5_q) v(xdut.xcore.wwl5)
 set filetype=ascii
-write q.raw v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xarray.xc0_xb5_q) v(xdut.xarray.xc1_xb5_q) v(xdut.xarray.xc2_xb5_q) v(xdut.xarray.xc3_xb5_q) v(xdut.xarray.xc4_xb5_q) v(xdut.xarray.xc5_xb5_q) v(xdut.xarray.xc6_xb5_q) v(xdut.xarray.xc7_xb5_q) v(xdut.xarray.xc8_xb5_q) v(xdut.xarray.xc9_xb5_q) v(xdut.xarray.xc10_xb5_q) v(xdut.xarray.xc11_xb5_q) v(xdut.xarray.xc12_xb5_q) v(xdut.xarray.xc13_xb5_q) v(xdut.xarray.xc14_xb5_q) v(xdut.xarray.xc15_xb5_q) v(xdut.wwl5)
+write q.raw v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xcore.xarray.xc0_xb5_q) v(xdut.xcore.xarray.xc1_xb5_q) v(xdut.xcore.xarray.xc2_xb5_q) v(xdut.xcore.xarray.xc3_xb5_q) v(xdut.xcore.xarray.xc4_xb5_q) v(xdut.xcore.xarray.xc5_xb5_q) v(xdut.xcore.xarray.xc6_xb5_q) v(xdut.xcore.xarray.xc7_xb5_q) v(xdut.xcore.xarray.xc8_xb5_q) v(xdut.xcore.xarray.xc9_xb5_q) v(xdut.xcore.xarray.xc10_xb5_q) v(xdut.xcore.xarray.xc11_xb5_q) v(xdut.xcore.xarray.xc12_xb5_q) v(xdut.xcore.xarray.xc13_xb5_q) v(xdut.xcore.xarray.xc14_xb5_q) v(xdut.xcore.xarray.xc15_xb5_q) v(xdut.xcore.wwl5)
 .endc
 
 .end

@@ -57,7 +57,7 @@ def lowest_read0(vectors, cycles, vdd, bits=stimulus.BITS):
         for bit in range(bits):
             if word >> bit & 1:
                 continue
-            name = f"v(xdut.rbl{bit})"
+            name = f"v(xdut.xcore.rbl{bit})"
             if name not in vectors:
                 raise ValueError(f"the raw file has no {name}")
             volts = float(np.min(vectors[name][inside]))
@@ -75,7 +75,7 @@ def measure(vectors, cycles, vdd, bits=stimulus.BITS, start=None):
     must then rise through 0.5 before the first measured read, which it does
     only if every storage node was within 5% of VDD of its preloaded rail.
     """
-    needed = ["time", "v(clk)", "v(xdut.ren)"] + [f"v(q{bit})" for bit in range(bits)] + [f"v(xdut.rbl{bit})" for bit in range(bits)]
+    needed = ["time", "v(clk)", "v(xdut.ren)"] + [f"v(q{bit})" for bit in range(bits)] + [f"v(xdut.xcore.rbl{bit})" for bit in range(bits)]
     for name in needed + (["v(preload)"] if start is not None else []):
         if name not in vectors:
             raise ValueError(f"the raw file has no {name}")
@@ -110,7 +110,7 @@ def measure(vectors, cycles, vdd, bits=stimulus.BITS, start=None):
                 # The wordline closes after the falling edge, and the precharge
                 # then restores the line, so the window runs to the last strobe.
                 inside = (time >= clock) & (time <= strobes[-1])
-                lowest = float(np.min(vectors[f"v(xdut.rbl{bit})"][inside]))
+                lowest = float(np.min(vectors[f"v(xdut.xcore.rbl{bit})"][inside]))
                 low_zero = lowest if low_zero is None else min(low_zero, lowest)
     if worst is None:
         raise ValueError("the sequence has no measured read")
@@ -122,13 +122,13 @@ def measure(vectors, cycles, vdd, bits=stimulus.BITS, start=None):
     # STAGES OF THE SLOWEST READ
     _, index, bit, clock = worst
     row = cycles[index].address
-    if f"v(xdut.rwl{row})" in vectors:
+    if f"v(xdut.xcore.rwl{row})" in vectors:
         ren = first_crossing(time, vectors["v(xdut.ren)"], half, clock, True)
-        wordline = first_crossing(time, vectors[f"v(xdut.rwl{row})"], half, clock, True)
+        wordline = first_crossing(time, vectors[f"v(xdut.xcore.rwl{row})"], half, clock, True)
         if ren is not None and wordline is not None:
             figures |= {"clk_to_ren_ns": ren - clock, "ren_to_rwl_ns": wordline - ren}
             if reads[edges[index]][2] >> bit & 1:
-                tripped = first_crossing(time, vectors[f"v(xdut.rbl{bit})"], trip, wordline, False)
+                tripped = first_crossing(time, vectors[f"v(xdut.xcore.rbl{bit})"], trip, wordline, False)
                 if tripped is not None:
                     figures |= {"rwl_to_trip_ns": tripped - wordline, "trip_to_q_ns": clock + worst[0] - tripped}
     return figures

@@ -29,7 +29,7 @@ def wordline_close(vectors, cycles, vdd):
     for index, cycle, edge, following in _accesses(cycles):
         kind, enable = ("wwl", "wen") if cycle.we else ("rwl", "ren")
         enable_values = _vector(vectors, f"v(xdut.{enable})")
-        wordline = _vector(vectors, f"v(xdut.{kind}{cycle.address})")
+        wordline = _vector(vectors, f"v(xdut.xcore.{kind}{cycle.address})")
         opened = first_crossing(time, wordline, half, edge, True)
         if opened is None or opened > following:
             raise ValueError(f"{kind}{cycle.address} does not open in cycle {index} at {edge:.2f} ns")
@@ -52,12 +52,12 @@ def precharge_order(vectors, cycles, vdd):
     lead is a read port and a precharge device on at once.
     """
     time = _vector(vectors, "time") * 1e9
-    gate = _vector(vectors, "v(xdut.xpre.pre)")
+    gate = _vector(vectors, "v(xdut.xcore.xpre.pre)")
     opening, closing = (np.inf, ""), (np.inf, "")
     for index, cycle, edge, following in _accesses(cycles):
         if cycle.we:
             continue
-        wordline = _vector(vectors, f"v(xdut.rwl{cycle.address})")
+        wordline = _vector(vectors, f"v(xdut.xcore.rwl{cycle.address})")
         where = f"read of word {cycle.address} in cycle {index} at {edge:.2f} ns"
         gate_off = first_crossing(time, gate, GATE_LEVEL * vdd, edge, True)
         line_open = first_crossing(time, wordline, WORDLINE_LEVEL * vdd, edge, True)

@@ -109,8 +109,8 @@ def read_waveform(raw, out, title, start_ns, stop_ns, bit):
     time = vectors["time"] * 1e9
     inside = (time >= start_ns) & (time <= stop_ns)
     figure, axes = plt.subplots(figsize=(6.0, 3.2), dpi=100)
-    for name, label in (("v(clk)", "CLK"), ("v(xdut.ren)", "ren"), ("v(xdut.rwl15)", "RWL15"),
-                        (f"v(xdut.rbl{bit})", f"RBL{bit}"), (f"v(q{bit})", f"Q{bit}")):
+    for name, label in (("v(clk)", "CLK"), ("v(xdut.ren)", "ren"), ("v(xdut.xcore.rwl15)", "RWL15"),
+                        (f"v(xdut.xcore.rbl{bit})", f"RBL{bit}"), (f"v(q{bit})", f"Q{bit}")):
         axes.plot(time[inside], vectors[name][inside], label=label)
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("V")

@@ -279,8 +279,8 @@ def input_points(cycles, values, enable=False, reset=False):
 def storage_node(column, row, node="q", extracted=True):
     """A storage node inside the macro. signoff renames the nets of the extracted array, flat, by their schematic path."""
     if extracted:
-        return f"xdut.xarray.xc{column}_xb{row}_{node}"
-    return f"xdut.xarray.xc{column}.xb{row}.{node}"
+        return f"xdut.xcore.xarray.xc{column}_xb{row}_{node}"
+    return f"xdut.xcore.xarray.xc{column}.xb{row}.{node}"
 
 
 def storage_nodes(extracted=True):
@@ -323,7 +323,7 @@ def include(cycles, name, extracted=True):
     if name == "standby":
         lines += [f".save v({node})" for node in storage_nodes(extracted)]
     if name in ("edge_race", "macro_rw"):
-        lines += [f".save v(xdut.{line}{bit})" for line in ("wbl", "wblb") for bit in range(BITS)]
+        lines += [f".save v(xdut.xcore.{line}{bit})" for line in ("wbl", "wblb") for bit in range(BITS)]
         lines += [f".save v({node})" for node in written_nodes(cycles, extracted)]
     return "\n".join(lines) + "\n"
 

@@ -17,7 +17,7 @@ def stray(vectors, cycles, words=stimulus.WORDS):
     lines = {}
     for kind in ("rwl", "wwl"):
         for row in range(words):
-            name = f"v(xdut.{kind}{row})"
+            name = f"v(xdut.xcore.{kind}{row})"
             if name not in vectors:
                 raise ValueError(f"the raw file has no {name}")
             lines[(kind, row)] = vectors[name]

@@ -33,7 +33,7 @@ def data_lead(vectors, cycles, vdd, bits=stimulus.BITS):
     time, half = _vector(vectors, "time") * 1e9, vdd / 2
     worst = (np.inf, "")
     for index, cycle, previous, edge, _ in _writes(cycles):
-        wordline = _vector(vectors, f"v(xdut.wwl{cycle.address})")
+        wordline = _vector(vectors, f"v(xdut.xcore.wwl{cycle.address})")
         opened = [when for when, sense in crossings(time, wordline, half) if when >= edge and sense > 0]
         closed = [when for when, sense in crossings(time, wordline, half) if when >= edge and sense < 0]
         if not opened or not closed:
@@ -41,7 +41,7 @@ def data_lead(vectors, cycles, vdd, bits=stimulus.BITS):
         for bit in range(bits):
             one = bool(cycle.data >> bit & 1)
             for line, high in ((f"wbl{bit}", one), (f"wblb{bit}", not one)):
-                values = _vector(vectors, f"v(xdut.{line})")
+                values = _vector(vectors, f"v(xdut.xcore.{line})")
                 moves = [(when, sense) for when, sense in crossings(time, values, half) if previous <= when <= closed[0]]
                 if not moves:
                     if (np.interp(previous, time, values) > half) != high:

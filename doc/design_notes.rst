@@ -358,3 +358,80 @@ it runs 9 cycles instead of 13, and the wordline-driver fault is judged on
 the decoder's one run at ss (row read_wordline_open, at most the plan's
 0.4 ns for that stage; the fault gives 0.781 ns) instead of 10 ``read_path``
 runs. The CI run at commit 09aa33e took 165.2 CPU minutes.
+
+Sense cell over its height
+--------------------------
+
+The plan gave the sense cell 4.23 by 7 um for its 20 devices. With one
+finger a device, every arrangement tried under logic rules and the
+keep-outs came to 8.4 to 9 um, because the 2.4 um output PMOS, the 1.6 um
+latch stack and the 1 um keeper gate need their own rows. Seven microns
+would have needed about five more fingers a cell, which is 80 more devices
+in every whole-macro run. The cell is 8.55 um tall, with horizontal gates,
+and extracts to its 20 devices (``signoff run signoff/dav8t_sense.toml``).
+
+Precharge restore longer than the close budget
+----------------------------------------------
+
+The close path's budget gives the return and its gate about 0.25 ns, and
+the first reading took that for the precharge's restore of a bitline.
+Restore from REN_FAR falling to a bitline back at 90% of VDD takes 0.54 ns
+at ss on the drawn block and 0.47 ns even on the schematic with no wire, so
+it cannot meet 0.25 ns with the precharge devices as sized. The restore runs
+beside the address latch and predecoder, which take about 0.6 ns of the low
+phase after the return, and the precharge's own row holds it to 0.6 ns
+(``precharge_restore`` in the precharge's configuration).
+
+Decoder nets shorted in the first drawing
+-----------------------------------------
+
+LVS of the first decoder merged both enable lines with VDD: a Metal2 link
+from the write-driver row's VDD rail to the array's tie rail crossed the
+read-enable input's output. The link moved to the decoder's right edge,
+where the next LVS showed every row PMOS cut off from the VDD pin, because
+the moved link had no Via1 at the tie rail. The returns' wells were drawn
+apart from the tie row's and failed NW.b1 and LU.a; they now run through
+the tie row. Each was found by ``signoff run signoff/dav8t_decoder.toml``.
+
+Replica wordlines too light
+---------------------------
+
+The first copies of a wordline's wire at the far-end returns were folded at
+0.31 um and extracted at 20.2 fF for the whole read return node, against
+23.05 fF for the real read wordline 15 with its run across the decoder. A
+light copy lets the return fall early. The folds now run 0.25 um (read) and
+0.28 um (write) from grounded lines, and the nodes extract at 24.6 and
+23.3 fF against 23.05 and 23.77 fF.
+
+Write driver's wells too narrow
+-------------------------------
+
+Lining the write driver's PMOS gates up with its NMOS gates needed a PMOS
+row 2.97 um long, while a well kept 0.35 um from both sides of the 4.23 um
+cell leaves 2.91 um. The PMOS row is 0.06 um shorter, with its last two
+gates offset and rejoining the NMOS gates at their contact pads.
+
+Repeated labels in the core
+---------------------------
+
+The 16 sense cells all carry a label Q, and a flattened extraction of the
+core would give 16 nets one name. The core's assembly script copies each
+port's label to the top cell at the block's own pin and drops the blocks'
+labels in the core only, and LVS of the core matches.
+
+Stray write wordline after the decoder was drawn
+-------------------------------------------------
+
+``macro_rw`` at ss on the extracted decoder read every bit right but failed
+stray_wordline with 1092 mV: in a write of word 2 with A at its setup
+limit, right after a read of word 3, write wordline 3 opened in full for
+about 0.5 ns. The predecode lines extract at about 15 fF against the 3.8 fF
+estimate, and A to the deselecting edge of a predecode line took 648 ps
+against 493 ps on the schematic (a decoder deck run by hand at ss). The
+write enable reaches the decoder about 0.15 ns before the read enable does,
+so only the write wordlines were hit: no read wordline passed 23 mV. In the
+same hand deck, the earliest ``wen`` edge after A that left the previous
+row shut moved from 0.1 to 0.2 ns on the schematic to 0.3 to 0.35 ns on the
+drawn decoder. The write enable's NMOS went from 2.0 to 0.5 um, which delays
+the write wordline's opening by about 0.2 ns and moves that edge to 0 to
+0.05 ns. The write wordline's close and the read path are unchanged.

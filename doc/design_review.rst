@@ -398,6 +398,14 @@ specification.
      - Rows that share a corner and a sequence share one whole-macro run,
        and the CPU time of each CI run is measured (165.2 CPU minutes at
        commit 09aa33e).
+   * - P5
+     - The plan's block budgets added to about 3,480 um2 against a core of
+       2,800 um2, and the controller's cells alone take about 1,040 um2.
+     - Serious for the budget
+     - Block budgets from their devices, a core of 3,200 um2 (12.5 um2 a
+       bit) and a macro of about 4,800 um2.
+     - ``make layout``: the core's assembly script prints each block's box
+       and the core's area against these budgets (README, core).
      - As X5.
 
 Review of the close-path change
@@ -519,3 +527,100 @@ G4 are its findings.
      - Minor
      - The saving is quoted from the power run.
      - ``power`` and ``controller_power`` at tt.
+
+Review of the core floorplan
+----------------------------
+
+The core floorplan (``doc/floorplan.rst``) changes the plan's shapes and
+joins: the decoder spans the core's height, ``ren`` and the far-end return
+reach the precharge and sense rows through the decoder's edge, and the
+precharge moves the odd columns' read bitlines over. It was reviewed before
+any block was drawn, by a fresh reader given only the specification and the
+changed plan, by reading alone and with hand estimates. Rows F1 to F10 are
+its findings, and the floorplan was changed as the Fix column says before
+the blocks were drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A keep-out of 0.3 um on every layer leaves two wells 0.6 um apart
+       across an edge, against NW.b's 0.62 um.
+     - Serious
+     - NWell keeps 0.35 um from an edge that faces another block.
+     - DRC of ``dav8t_core`` (its own configuration).
+   * - F2
+     - Supply enters the 68 um rails at the decoder only, about 30 ohm a
+       rail, so 16 output buffers switching together move the far column's
+       rail by about 45 mV. The extraction is of capacitance alone and no
+       run sees it.
+     - Serious
+     - Not built here. Straps on Metal5 joining every rail from above come
+       with the macro's layout, and ``signoff/pending`` lists them.
+     - None yet (``signoff/pending``, core_supply_straps).
+   * - F3
+     - The precharge's enable gate drives about 30 fF and may not fit in
+       two column slots, so the far column's precharge would still be on as
+       its wordline opens.
+     - Serious
+     - The gate is spread over as many slots as it needs, and the
+       precharge's own row times ``ren`` to ``pre`` turning off.
+     - ``precharge_restore`` bench in the precharge's configuration; the
+       rows precharge_open_order and precharge_close_order on ``macro_rw``.
+   * - F4
+     - A replica wordline wire folded at minimum pitch couples mostly to
+       itself, so it carries about half a wordline's capacitance and the
+       return falls early.
+     - Serious
+     - The copy is folded over grounded lines and its extracted capacitance
+       is matched to the array's extracted wordline within 10%.
+     - The decoder's own bench (return after the last wordline's close),
+       and precharge_close_order on ``macro_rw`` at every corner.
+   * - F5
+     - Nothing backed a 25 um decoder, and at the plan's 30 um the core is
+       3,630 um2 (14.2 um2 a bit), 13% over the plan's 3,200 um2.
+     - Serious for the budget
+     - The decoder's width is taken from its drawn rows, and the core's area
+       is reported against the plan.
+     - ``make layout`` (the core's assembly script), README and datasheet.
+   * - F6
+     - Each write-data line will run up to about 95 um along the
+       write-driver row, far more than the 5 fF estimate.
+     - Serious
+     - The macro's top carries a graded estimate, 30 um plus 4.23 um a
+       column at 0.12 fF/um (3.6 to 11.2 fF), until the bus is drawn.
+     - ``macro_rw`` at every corner (rows write_data_lead and the function
+       rows).
+   * - F7
+     - Dropping ``ren``'s estimate from 12 to 5 fF before the controller is
+       routed could hide a slow ``ren``.
+     - Minor
+     - ``ren`` keeps 12 fF until its route is extracted.
+     - ``access`` at ss (read_access).
+   * - F8
+     - The decoder's corners are more than 20 um from the array's tie rows.
+     - Minor
+     - Every block carries its own ties.
+     - The project's rule script on every drawn block (LU.b), ``make rules``.
+   * - F9
+     - Above the array the read bitline is no longer shielded by the write
+       bitlines, and a sense cell's switching nodes can kick a read-0
+       bitline.
+     - Minor
+     - Each sense cell keeps a supply line between its read bitline and its
+       switching nodes and its neighbour's.
+     - ``macro_rw`` at sf (row read0_margin), on the extracted sense row.
+   * - F10
+     - An abutment pin given as one of two layers leaves the core open.
+       Sense cells 0 and 15 sit at the row's ends with no dummies.
+     - Minor
+     - Every pin between blocks has one layer and one place in
+       ``layout/floorplan.py``. No end dummies are drawn. The kit's models
+       carry no well-proximity effect, so no run would see one.
+     - LVS of ``dav8t_core``.

@@ -4,29 +4,13 @@ from pathlib import Path
 
 import klayout.db as db
 
-ROWS = 16
-COLUMNS = 16
+from floorplan import (ARRAY_LEFT, ARRAY_RAILS, COLUMN_PITCH, COLUMNS, ROW_PITCH, ROWS, TIE_HEIGHT, X_RBL,
+                       X_WBL, X_WBLB, Y_RWL, Y_WWL)
+from tech import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, Painter
+
 TOP = "dav8t_array"
-
-# LAYERS
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-NWELL = (31, 0)
-PIN = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
-
-# CELL PITCH (um)
-WIDTH = 4.23    # along the wordlines
-HEIGHT = 1.18   # along the bitlines
-TIE_HEIGHT = 1.5
+HEIGHT = ROW_PITCH
+WIDTH = COLUMN_PITCH
 
 # DEVICE STRIPS
 # Centres across the cell: write port and pull-down of q, the two pull-ups,
@@ -54,46 +38,10 @@ PAD_WWL_RIGHT = (WIDTH, GATE_HIGH)
 
 # METAL2 TRACKS
 # Track order WBL, RBL, WBLB, with supplies and wordline stubs between.
-X_WBL = 0.455
 X_VSS_LEFT = 0.865
 X_VDD_LEFT = X_PQ
 X_VDD_RIGHT = X_PQB
-X_RBL = X_READ
 X_VSS_RIGHT = 3.34
-X_WBLB = X_NQB
-
-# WORDLINES
-# Write wordlines run on Metal4 and read wordlines on Metal3 near mid-cell.
-# Both on Metal3 put each read wordline 0.39 um from the next row's, which
-# was 10 fF of its 27 fF, all of it on the ren to RWL path.
-Y_WWL = GATE_LOW
-Y_RWL = 0.70
-
-
-class Painter:
-    def __init__(self, layout, cell):
-        self.layout, self.cell = layout, cell
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.cell.shapes(self.layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def contact(self, x, y):
-        self.square(CONT, x, y, 0.16)
-
-    def via1(self, x, y):
-        self.square(VIA1, x, y, 0.19)
-
-    def via2(self, x, y):
-        self.square(VIA2, x, y, 0.19)
-
-    def via3(self, x, y):
-        self.square(VIA3, x, y, 0.19)
-
-    def label(self, layer, text, x, y):
-        self.cell.shapes(self.layout.layer(*PIN[layer])).insert(db.DText(text, x, y))
 
 
 def draw_bitcell(layout):
@@ -231,7 +179,7 @@ def place(column, row):
     return db.DTrans(rotation, bool(mirror_x) != bool(mirror_y), x, y)
 
 
-def draw_array(layout):
+def draw(layout):
     top = layout.create_cell(TOP)
     bitcell, tie = draw_bitcell(layout), draw_tie(layout)
     for column in range(COLUMNS):
@@ -240,8 +188,18 @@ def draw_array(layout):
         top.insert(db.DCellInstArray(tie.cell_index(), place(column, 0)))
         top.insert(db.DCellInstArray(tie.cell_index(), place(column, ROWS - 1)))
 
-    # PORT LABELS
+    # LEFT EDGE
+    # The read wordlines and the tie rails reach out to the write wordlines'
+    # stubs, so that the decoder meets every line at one edge.
     paint = Painter(layout, top)
+    for row in range(ROWS):
+        y = row * HEIGHT + (HEIGHT - Y_RWL if row % 2 else Y_RWL)
+        paint.box(METAL3, ARRAY_LEFT, y - 0.10, 0, y + 0.10)
+    for spans in ARRAY_RAILS.values():
+        for low, high in spans:
+            paint.box(METAL1, ARRAY_LEFT, low, 0, high)
+
+    # PORT LABELS
     for column in range(COLUMNS):
         for name, x in (("WBL", X_WBL), ("RBL", X_RBL), ("WBLB", X_WBLB)):
             edge = column * WIDTH
@@ -280,7 +238,7 @@ def main():
 
     layout = db.Layout()
     layout.dbu = 0.001
-    draw_array(layout)
+    draw(layout)
     args.gds.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(args.gds))
 

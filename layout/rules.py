@@ -5,32 +5,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-# LAYERS
-ACTIV = (1, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
+from tech import ACTIV, NWELL, PSD, TIE_REACH, WIDE_SPACING
 
-# LATCH-UP
-TIE_REACH = 20.0  # um
 CIRCLE_SIDES = 128  # inscribed, so up to 6 nm of the reach is lost between vertices
-
-# WIDE-METAL SPACING
-# A line counts as wide when it is strictly wider than width, and a space is
-# judged only where the parallel run is strictly longer than run.
-SPACING_RULES = [
-    # name, layer name, layer, width, run, space (um)
-    ("M1.e", "Metal1", (8, 0), 0.30, 1.0, 0.22),
-    ("M1.f", "Metal1", (8, 0), 10.0, 10.0, 0.60),
-    ("M2.e", "Metal2", (10, 0), 0.39, 1.0, 0.24),
-    ("M2.f", "Metal2", (10, 0), 10.0, 10.0, 0.60),
-    ("M3.e", "Metal3", (30, 0), 0.39, 1.0, 0.24),
-    ("M3.f", "Metal3", (30, 0), 10.0, 10.0, 0.60),
-    ("M4.e", "Metal4", (50, 0), 0.39, 1.0, 0.24),
-    ("M4.f", "Metal4", (50, 0), 10.0, 10.0, 0.60),
-    ("M5.e", "Metal5", (67, 0), 0.39, 1.0, 0.24),
-    ("M5.f", "Metal5", (67, 0), 10.0, 10.0, 0.60),
-    ("TM2.bR", "TopMetal2", (134, 0), 5.0, 50.0, 5.0),
-]
 
 
 class RuleError(Exception):
@@ -105,7 +82,7 @@ def wide_spacing(layout, top, layer, width, run, space):
 
 def check(layout, top):
     found = [("LU.b", "Activ", latchup(layout, top))]
-    for name, layer_name, layer, width, run, space in SPACING_RULES:
+    for name, layer_name, layer, width, run, space in WIDE_SPACING:
         found.append((name, layer_name, wide_spacing(layout, top, layer, width, run, space)))
     return found
 

@@ -14,7 +14,7 @@ XMN  OUT IN VSS VSS sg13_lv_nmos w=0.40u l=0.13u   ; half the PMOS for a centred
 .subckt dav8t_decoder_predecode A B OUT VDD VSS
 XMPA OUT A   VDD VDD sg13_lv_pmos w=1.00u l=0.13u  ; deselects, has the low phase to do it
 XMPB OUT B   VDD VDD sg13_lv_pmos w=1.00u l=0.13u  ; as XMPA
-XMNA OUT A   mid VSS sg13_lv_nmos w=1.40u l=0.13u  ; stacked, 8 row gates and 3.8 fF of wire
+XMNA OUT A   mid VSS sg13_lv_nmos w=1.40u l=0.13u  ; stacked, 8 row gates and 15 fF of drawn line
 XMNB mid B   VSS VSS sg13_lv_nmos w=1.40u l=0.13u  ; as XMNA
 .ends dav8t_decoder_predecode
 
@@ -28,12 +28,14 @@ XMN  LINE IN VSS VSS sg13_lv_nmos w=4.00u l=0.13u  ; opens them, sized with MP s
 
 * WRITE ENABLE INPUT
 * The write wordlines' opening is not timed against access, so the NMOS is
-* small. That keeps the wen load and the fight on wen's falling edge down,
-* and a slower opening keeps an unselected write wordline at 29 mV at ss
-* where the read enable's sizes gave 81 mV with A at its setup limit.
+* small. wen reaches the decoder about 0.15 ns before ren does, so with A at
+* its setup limit the opening must wait for the previous row's predecode
+* line to deselect it. The drawn predecode lines made that line 0.15 ns
+* slower, and with a 2 um NMOS the previous row's write wordline opened in
+* full at ss.
 .subckt dav8t_decoder_write_enable IN LINE VDD VSS
 XMP  LINE IN VDD VDD sg13_lv_pmos w=5.00u l=0.13u  ; closes the write wordlines in 0.335 ns at ss
-XMN  LINE IN VSS VSS sg13_lv_nmos w=2.00u l=0.13u  ; half the read enable's, opens them
+XMN  LINE IN VSS VSS sg13_lv_nmos w=0.50u l=0.13u  ; opens them 0.2 ns later than 2 um would, after the old row is deselected
 .ends dav8t_decoder_write_enable
 
 * ROW GATE AND DRIVER
@@ -56,11 +58,12 @@ XMN2 WL   drv  VSS  VSS sg13_lv_nmos w=2.40u l=0.13u  ; closes the wordline, hol
 * ENABLE RETURNS
 * A row gate that is always addressed sits at the far end of the enable line
 * and drives a copy of a wordline's gates and wire. A buffer follows it, so
-* that the return falls a buffer delay after the slowest real wordline.
+* that the return falls a buffer delay after the slowest real wordline. The
+* wire is drawn in the layout, a wordline's metal at its length, so it comes
+* in with the extraction.
 .subckt dav8t_decoder_read_return ENB FAR VDD VSS
 XROW VSS VSS ENB wl VDD VSS dav8t_decoder_row
 XMLOAD VSS wl VSS VSS sg13_lv_nmos w=8.00u l=0.13u  ; gate area of 16 read access devices
-CWIRE wl VSS 9.6f                                    ; row wire of the array, coupling taken to ground
 XMP1 mid  wl  VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; minimum, adds little to the copied load
 XMN1 mid  wl  VSS VSS sg13_lv_nmos w=0.30u l=0.13u  ; minimum, adds little to the copied load
 XMP2 FAR  mid VDD VDD sg13_lv_pmos w=1.00u l=0.13u  ; one latch-enable input and wire
@@ -70,7 +73,6 @@ XMN2 FAR  mid VSS VSS sg13_lv_nmos w=0.50u l=0.13u  ; half the PMOS for a centre
 .subckt dav8t_decoder_write_return ENB FAR VDD VSS
 XROW VSS VSS ENB wl VDD VSS dav8t_decoder_row
 XMLOAD VSS wl VSS VSS sg13_lv_nmos w=9.60u l=0.13u  ; gate area of 32 write access devices
-CWIRE wl VSS 9.6f                                    ; row wire of the array, coupling taken to ground
 XMP1 mid  wl  VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; minimum, adds little to the copied load
 XMN1 mid  wl  VSS VSS sg13_lv_nmos w=0.30u l=0.13u  ; minimum, adds little to the copied load
 XMP2 FAR  mid VDD VDD sg13_lv_pmos w=1.00u l=0.13u  ; one latch-enable input and wire
@@ -106,20 +108,6 @@ XHIGH3 addr3   addr2   high3 VDD VSS dav8t_decoder_predecode
 * ENABLE LINES
 XEREN REN ren_line_n VDD VSS dav8t_decoder_enable
 XEWEN WEN wen_line_n VDD VSS dav8t_decoder_write_enable
-
-* COLUMN WIRES
-* 32 um each, 0.04 fF/um to ground and 0.08 fF/um to a neighbour taken as
-* ground.
-CWLOW0  low0       VSS 3.84f
-CWLOW1  low1       VSS 3.84f
-CWLOW2  low2       VSS 3.84f
-CWLOW3  low3       VSS 3.84f
-CWHIGH0 high0      VSS 3.84f
-CWHIGH1 high1      VSS 3.84f
-CWHIGH2 high2      VSS 3.84f
-CWHIGH3 high3      VSS 3.84f
-CWREN   ren_line_n VSS 3.84f
-CWWEN   wen_line_n VSS 3.84f
 
 * READ WORDLINES
 XR0  low0 high0 ren_line_n RWL0  VDD VSS dav8t_decoder_row

@@ -12,15 +12,11 @@ XMEN3 renb REN_FAR VSS VSS sg13_lv_nmos w=0.30u l=0.13u   ; minimum, holds renb 
 XMEP2 pre  renb    VDD VDD sg13_lv_pmos w=4.00u l=0.13u   ; closes 16 precharge gates and wire ahead of the wordline
 XMEN2 pre  renb    VSS VSS sg13_lv_nmos w=1.20u l=0.13u   ; opens the precharge once the return has fallen
 
-* PRECHARGE LINE
-* The gate line runs the width of the drawn array, 68 um at 0.12 fF/um.
-CWPRE pre VSS 8.2f
-
 * PRECHARGE DEVICES
-* pre reaches 90% of VDD 0.12 ns before the read wordline's 50% point at
-* ss, -40 C, and 45 ps before it at ff. After a read of 1 every bitline is
-* back at 90% of VDD within 40 ps of the wordline's fall, so the close of the
-* wordline, not the precharge, bounds the low phase.
+* With the drawn gate line, pre passes 90% of VDD 0.17 ns after ren at ss,
+* -40 C, and 0.08 ns after it at ff. After a read of 1 the far column's
+* bitline is back at 90% of VDD 0.54 ns after REN_FAR falls at ss, while the
+* address latches and predecoder take their 0.6 ns of the low phase.
 XMP0  RBL0  pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u   ; restores a read bitline as its wordline closes
 XMP1  RBL1  pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u
 XMP2  RBL2  pre VDD VDD sg13_lv_pmos w=0.80u l=0.13u

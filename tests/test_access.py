@@ -66,8 +66,8 @@ def run(delays=None, dips=None, trip_output=None, preload_ns=PRELOAD_NS):
         "v(preload)": pwl([(0.0, 0.0), (preload_ns - 0.01, 0.0), (preload_ns + 0.01, 1.0), (stop, 1.0)], time),
         "v(xtrip.s)": np.clip(TRIP + 20 * (TRIP - ramp), 0, VDD) if trip_output is None else trip_output(ramp),
     }
-    vectors |= {f"v(xdut.rwl{row})": pwl(points, time) for row, points in rwl.items()}
-    vectors |= {f"v(xdut.rbl{bit})": pwl(points, time) for bit, points in rbl.items()}
+    vectors |= {f"v(xdut.xcore.rwl{row})": pwl(points, time) for row, points in rwl.items()}
+    vectors |= {f"v(xdut.xcore.rbl{bit})": pwl(points, time) for bit, points in rbl.items()}
     vectors |= {f"v(q{bit})": pwl(points, time) for bit, points in q.items()}
     return vectors
 
@@ -135,7 +135,7 @@ def test_sag_of_an_unmeasured_read_does_not_count():
 
 # NO FIGURE
 
-@pytest.mark.parametrize("name", ["v(q3)", "v(clk)", "v(xdut.rbl15)", "v(xdut.ren)", "v(preload)"])
+@pytest.mark.parametrize("name", ["v(q3)", "v(clk)", "v(xdut.xcore.rbl15)", "v(xdut.ren)", "v(preload)"])
 def test_missing_vector_fails(name):
     vectors = run()
     del vectors[name]

@@ -24,22 +24,22 @@ def run(closes=None, leads=None):
     closes, leads = closes or {}, leads or {}
     time = np.arange(0.0, stimulus.stop_ns(CYCLES) + 1.0, STEP_NS)
     vectors = {"time": time * 1e-9, "v(xdut.ren)": np.zeros(time.size), "v(xdut.wen)": np.zeros(time.size),
-               "v(xdut.xpre.pre)": np.zeros(time.size)}
+               "v(xdut.xcore.xpre.pre)": np.zeros(time.size)}
     for kind in ("rwl", "wwl"):
         for row in range(stimulus.WORDS):
-            vectors[f"v(xdut.{kind}{row})"] = np.zeros(time.size)
+            vectors[f"v(xdut.xcore.{kind}{row})"] = np.zeros(time.size)
     for index, (edge, cycle) in enumerate(zip(EDGES, CYCLES)):
         if not cycle.en or cycle.reset:
             continue
         kind, enable = ("wwl", "wen") if cycle.we else ("rwl", "ren")
         shut = edge + ENABLE_FALL_NS + closes.get(index, 0.3)
         vectors[f"v(xdut.{enable})"] += pulse(time, edge + 0.3, edge + ENABLE_FALL_NS)
-        vectors[f"v(xdut.{kind}{cycle.address})"] += pulse(time, edge + 0.6, shut)
+        vectors[f"v(xdut.xcore.{kind}{cycle.address})"] += pulse(time, edge + 0.6, shut)
         if not cycle.we:
             # The wordline reaches 10% 0.04 ns before its 50% point on the way down
             # and the gate 90% 0.04 ns after its 50% point.
             on = shut + 0.04 + leads.get(index, 0.1) + 0.04
-            vectors["v(xdut.xpre.pre)"] += pulse(time, edge + 0.2, on)
+            vectors["v(xdut.xcore.xpre.pre)"] += pulse(time, edge + 0.2, on)
     return vectors
 
 
@@ -94,16 +94,16 @@ def test_smallest_close_lead_in_either_order(first, second):
 
 def test_missing_gate_fails():
     vectors = run()
-    del vectors["v(xdut.xpre.pre)"]
+    del vectors["v(xdut.xcore.xpre.pre)"]
 
-    with pytest.raises(ValueError, match=r"no v\(xdut.xpre.pre\)"):
+    with pytest.raises(ValueError, match=r"no v\(xdut.xcore.xpre.pre\)"):
         close.precharge_order(vectors, CYCLES, VDD)
 
 
 def test_wordline_that_never_opens_fails():
     vectors = run()
     index = reads()[4]
-    vectors[f"v(xdut.rwl{CYCLES[index].address})"][:] = 0.0
+    vectors[f"v(xdut.xcore.rwl{CYCLES[index].address})"][:] = 0.0
 
     with pytest.raises(ValueError, match=f"does not open in cycle {reads()[0]}|does not open in cycle {index}"):
         close.wordline_close(vectors, CYCLES, VDD)
@@ -111,7 +111,7 @@ def test_wordline_that_never_opens_fails():
 
 def test_gate_that_stays_off_fails():
     vectors = run()
-    vectors["v(xdut.xpre.pre)"][:] = VDD
+    vectors["v(xdut.xcore.xpre.pre)"][:] = VDD
 
     with pytest.raises(ValueError, match="does not rise|does not fall"):
         close.precharge_order(vectors, CYCLES, VDD)

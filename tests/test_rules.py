@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "rules.py"
 CASES = Path(__file__).parent / "cases"
 
+sys.path.insert(0, str(SCRIPT.parent))
 _spec = importlib.util.spec_from_file_location("layout_rules", SCRIPT)
 rules = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(rules)

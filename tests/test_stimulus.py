@@ -167,8 +167,8 @@ def test_access_preloads_ones_in_words_15_and_10_and_zeros_elsewhere():
     text = stimulus.include(stimulus.sequence("access"), "access")
 
     assert start == {word: FULL if word in (10, 15) else 0 for word in range(stimulus.WORDS)}
-    assert ".ic v(xdut.xarray.xc0_xb15_q)={vdd} v(xdut.xarray.xc0_xb15_qb)=0" in text
-    assert ".ic v(xdut.xarray.xc0_xb5_q)=0 v(xdut.xarray.xc0_xb5_qb)={vdd}" in text
+    assert ".ic v(xdut.xcore.xarray.xc0_xb15_q)={vdd} v(xdut.xcore.xarray.xc0_xb15_qb)=0" in text
+    assert ".ic v(xdut.xcore.xarray.xc0_xb5_q)=0 v(xdut.xcore.xarray.xc0_xb5_qb)={vdd}" in text
     assert "bpreload preload 0 v = v(start)" in text
     assert "vstart start 0 PWL(0 0 34.5000n 0 34.5100n 1)" in text
 
@@ -253,10 +253,10 @@ def test_standby_inputs_are_still_inside_the_windows():
 def test_standby_include_saves_the_storage_nodes():
     text = stimulus.include(stimulus.sequence("standby"), "standby")
 
-    assert text.count(".save v(xdut.xarray.") == 2 * 16 * 16
-    assert ".save v(xdut.xarray.xc15_xb15_qb)" in text
+    assert text.count(".save v(xdut.xcore.xarray.") == 2 * 16 * 16
+    assert ".save v(xdut.xcore.xarray.xc15_xb15_qb)" in text
     schematic = stimulus.include(stimulus.sequence("standby"), "standby", extracted=False)
-    assert ".save v(xdut.xarray.xc15.xb15.qb)" in schematic
+    assert ".save v(xdut.xcore.xarray.xc15.xb15.qb)" in schematic
 
 
 def test_windows_option(monkeypatch, capsys):
@@ -284,7 +284,7 @@ def test_every_cell_starts_from_an_initial_condition(name):
     text = stimulus.include(stimulus.sequence(name), name)
 
     assert text.count(".ic ") == stimulus.WORDS * stimulus.BITS
-    assert ".ic v(xdut.xarray.xc15_xb13_q)=0 v(xdut.xarray.xc15_xb13_qb)={vdd}" in text
+    assert ".ic v(xdut.xcore.xarray.xc15_xb13_q)=0 v(xdut.xcore.xarray.xc15_xb13_qb)={vdd}" in text
 
 
 # RESET DURING A WRITE
@@ -336,11 +336,11 @@ def test_keeper_preload_sets_every_node_once_word_0_low():
 def test_power_preloads_the_inverse_and_checks_it():
     text = stimulus.include(stimulus.sequence("power"), "power")
 
-    assert ".ic v(xdut.xarray.xc0_xb0_q)=0 v(xdut.xarray.xc0_xb0_qb)={vdd}" in text
-    assert ".ic v(xdut.xarray.xc1_xb0_q)={vdd} v(xdut.xarray.xc1_xb0_qb)=0" in text
-    assert ".ic v(xdut.xarray.xc0_xb1_q)={vdd}" in text
-    assert "(v(xdut.xarray.xc1_xb0_q) < {0.95*vdd})" in text
-    assert "(v(xdut.xarray.xc0_xb0_q) > {0.05*vdd})" in text
+    assert ".ic v(xdut.xcore.xarray.xc0_xb0_q)=0 v(xdut.xcore.xarray.xc0_xb0_qb)={vdd}" in text
+    assert ".ic v(xdut.xcore.xarray.xc1_xb0_q)={vdd} v(xdut.xcore.xarray.xc1_xb0_qb)=0" in text
+    assert ".ic v(xdut.xcore.xarray.xc0_xb1_q)={vdd}" in text
+    assert "(v(xdut.xcore.xarray.xc1_xb0_q) < {0.95*vdd})" in text
+    assert "(v(xdut.xcore.xarray.xc0_xb0_q) > {0.05*vdd})" in text
     assert "vstart start 0 PWL(0 0 24.5000n 0 24.5100n 1)" in text
     for word in range(16):
         write = next(cycle for cycle in stimulus.sequence("power") if cycle.we and cycle.address == word)

@@ -17,12 +17,12 @@ def run():
     vectors = {"time": time * 1e-9}
     for kind in ("rwl", "wwl"):
         for row in range(stimulus.WORDS):
-            vectors[f"v(xdut.{kind}{row})"] = np.zeros(time.size)
+            vectors[f"v(xdut.xcore.{kind}{row})"] = np.zeros(time.size)
     for edge, cycle in zip(EDGES, CYCLES):
         if cycle.en and not cycle.reset:
             kind = "wwl" if cycle.we else "rwl"
             opened = (time >= edge + 0.5) & (time <= edge + cycle.high_ns + 0.5)
-            vectors[f"v(xdut.{kind}{cycle.address})"][opened] = VDD
+            vectors[f"v(xdut.xcore.{kind}{cycle.address})"][opened] = VDD
     return vectors
 
 
@@ -40,7 +40,7 @@ def test_own_wordlines_do_not_count():
 def test_stray_pulse_of_known_height():
     # Cycle 5 writes word 15 and cycle 6 is the idle at A = 0 after it.
     vectors = run()
-    pulse(vectors, "v(xdut.wwl0)", 5, 0.37)
+    pulse(vectors, "v(xdut.xcore.wwl0)", 5, 0.37)
 
     volts, where = wordlines.stray(vectors, CYCLES)
 
@@ -51,14 +51,14 @@ def test_stray_pulse_of_known_height():
 def test_other_line_of_the_addressed_row_counts():
     # Cycle 7 reads word 0, so its write wordline must stay low.
     vectors = run()
-    pulse(vectors, "v(xdut.wwl0)", 7, 0.21, after_ns=2.0)
+    pulse(vectors, "v(xdut.xcore.wwl0)", 7, 0.21, after_ns=2.0)
 
     assert wordlines.stray(vectors, CYCLES) == (pytest.approx(0.21), f"wwl0 in cycle 7 at {EDGES[7]:.1f} ns")
 
 
 def test_own_wordline_outside_its_cycle_counts():
     vectors = run()
-    pulse(vectors, "v(xdut.rwl0)", 8, 0.15, after_ns=1.0)
+    pulse(vectors, "v(xdut.xcore.rwl0)", 8, 0.15, after_ns=1.0)
 
     assert wordlines.stray(vectors, CYCLES) == (pytest.approx(0.15), f"rwl0 in cycle 8 at {EDGES[8]:.1f} ns")
 
@@ -66,8 +66,8 @@ def test_own_wordline_outside_its_cycle_counts():
 @pytest.mark.parametrize("heights", [(0.12, 0.3), (0.3, 0.12)])
 def test_highest_of_two_strays_in_either_order(heights):
     vectors = run()
-    pulse(vectors, "v(xdut.rwl3)", 11, heights[0])
-    pulse(vectors, "v(xdut.wwl12)", 17, heights[1])
+    pulse(vectors, "v(xdut.xcore.rwl3)", 11, heights[0])
+    pulse(vectors, "v(xdut.xcore.wwl12)", 17, heights[1])
 
     volts, where = wordlines.stray(vectors, CYCLES)
 
@@ -77,7 +77,7 @@ def test_highest_of_two_strays_in_either_order(heights):
 
 def test_read_during_reset_has_no_own_wordline():
     vectors = run()
-    pulse(vectors, "v(xdut.rwl0)", 0, 0.5, after_ns=1.0)
+    pulse(vectors, "v(xdut.xcore.rwl0)", 0, 0.5, after_ns=1.0)
     cycles = [dataclasses.replace(CYCLES[0], en=True)] + CYCLES[1:]
 
     assert wordlines.stray(vectors, cycles)[0] == pytest.approx(0.5)
@@ -87,9 +87,9 @@ def test_read_during_reset_has_no_own_wordline():
 
 def test_missing_wordline_fails():
     vectors = run()
-    del vectors["v(xdut.wwl7)"]
+    del vectors["v(xdut.xcore.wwl7)"]
 
-    with pytest.raises(ValueError, match=r"no v\(xdut.wwl7\)"):
+    with pytest.raises(ValueError, match=r"no v\(xdut.xcore.wwl7\)"):
         wordlines.stray(vectors, CYCLES)
 
 
@@ -115,7 +115,7 @@ def test_cycle_without_a_time_point_fails():
 
 def test_command_prints_millivolts(tmp_path, write_raw, monkeypatch, capsys):
     vectors = run()
-    pulse(vectors, "v(xdut.wwl0)", 5, 0.0421)
+    pulse(vectors, "v(xdut.xcore.wwl0)", 5, 0.0421)
     path = write_raw(tmp_path / "edge_race.raw", vectors)
     monkeypatch.setattr(sys, "argv", ["wordlines", "edge_race", str(path)])
 

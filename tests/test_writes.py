@@ -30,13 +30,13 @@ def run(settle_ns=SETTLE_NS, late=None, pass_through=None):
     lines = {f"{kind}{bit}": np.zeros(time.size) for kind in ("wbl", "wblb") for bit in range(stimulus.BITS)}
     cells = {(bit, row): np.zeros(time.size) for bit in range(stimulus.BITS) for row in range(stimulus.WORDS)}
     for row in range(stimulus.WORDS):
-        vectors[f"v(xdut.wwl{row})"] = np.zeros(time.size)
+        vectors[f"v(xdut.xcore.wwl{row})"] = np.zeros(time.size)
     for bit in range(stimulus.BITS):
         lines[f"wblb{bit}"][:] = VDD
 
     for index in write_indices():
         cycle, edge = CYCLES[index], EDGES[index]
-        wordline = vectors[f"v(xdut.wwl{cycle.address})"]
+        wordline = vectors[f"v(xdut.xcore.wwl{cycle.address})"]
         wordline[(time >= edge + OPEN_NS) & (time <= edge + cycle.high_ns + OPEN_NS)] = VDD
         for bit in range(stimulus.BITS):
             one = bool(cycle.data >> bit & 1)
@@ -49,7 +49,7 @@ def run(settle_ns=SETTLE_NS, late=None, pass_through=None):
                 flip += 0.3
             cells[(bit, cycle.address)] = step(time, flip, cell, VDD if one else 0.0)
 
-    vectors |= {f"v(xdut.{name})": values for name, values in lines.items()}
+    vectors |= {f"v(xdut.xcore.{name})": values for name, values in lines.items()}
     vectors |= {f"v({stimulus.storage_node(bit, row)})": values for (bit, row), values in cells.items()}
     return vectors
 
@@ -89,7 +89,7 @@ def test_smallest_lead_is_taken_in_either_order(first, second):
 def test_line_that_ends_on_the_wrong_data_fails():
     vectors = run()
     index = write_indices()[-1]
-    name = "v(xdut.wbl1)"
+    name = "v(xdut.xcore.wbl1)"
     vectors[name] = np.full(vectors[name].size, VDD if not CYCLES[index].data >> 1 & 1 else 0.0)
 
     with pytest.raises(ValueError, match="wbl1"):
@@ -98,15 +98,15 @@ def test_line_that_ends_on_the_wrong_data_fails():
 
 def test_missing_bitline_fails():
     vectors = run()
-    del vectors["v(xdut.wblb7)"]
+    del vectors["v(xdut.xcore.wblb7)"]
 
-    with pytest.raises(ValueError, match=r"no v\(xdut.wblb7\)"):
+    with pytest.raises(ValueError, match=r"no v\(xdut.xcore.wblb7\)"):
         lead(vectors)
 
 
 def test_wordline_that_never_opens_fails():
     vectors = run()
-    vectors["v(xdut.wwl15)"][:] = 0.0
+    vectors["v(xdut.xcore.wwl15)"][:] = 0.0
 
     with pytest.raises(ValueError, match="word 15"):
         lead(vectors)

@@ -221,23 +221,23 @@ project. Its first lines say that it is a deliberate test bug.
 | Fault | Slip | Caught by |
 |---|---|---|
 | read_gate_on_qb | the bitcell's read buffer gated by qb instead of q | read_current_ratio (ion_ioff) |
-| wordline_driver_narrow | each wordline driver's PMOS at 0.32 um for 3.20 um, a slipped decimal point | read_wordline_open (decoder at ss) |
+| wordline_driver_narrow | each wordline driver's PMOS at 0.32 um for 3.20 um in the decoder's schematic, a slipped decimal point | LVS of the drawn decoder, in the macro's configuration |
 | data_latch_ignores_returns | the controller's data latches ignore the far-end returns | controller_bench |
 | one_tie_row | the array's tie row drawn at the bottom only | the project's rule script (LU.b), in the array's configuration |
 | read_access_long | the bitcell schematic's read access device at l=1.3 um | LVS, in the array's configuration |
+| keeper_minimum_length | the sense keeper's long PMOS drawn at 0.13 um for 1.00 um | LVS, in the sense cell's configuration |
 
 read_access_long is also a listed miss at the macro level. It moved the
 model's access at tt from 0.728 to 0.929 ns in a run by hand on an earlier
 controller netlist, while every row of the macro, which simulates the drawn
 array, stays where it was. Only the goal on the model's agreement moves, and
-signoff takes no goal as a fault's catch. The wordline-driver fault opens
-the read wordline 0.781 ns after `ren` at ss, against 0.335 ns and the
-plan's 0.4 ns budget for that stage, in a `signoff sim` run of the decoder
-bench on a patched copy on 2026-12-25. It was caught before on
-read_access_mismatch: in the CI run at commit 08a7cd8 it gave 1.969 ns from
-`ren` to the last Q in one of the 10 `read_path` runs at ss, -40 C, against
-1.15 ns, and no complete read in the other 9. Those 10 runs took 7.3 minutes,
-the decoder's one run 1.1 in the CI run at 09aa33e.
+signoff takes no goal as a fault's catch. The wordline-driver fault, on the
+schematic before the decoder was drawn, opened the read wordline 0.781 ns
+after `ren` at ss, against 0.335 ns and the plan's 0.4 ns budget for that
+stage (a `signoff sim` run of the decoder bench on a patched copy on
+2026-12-25). Every bench now simulates the drawn decoder, so the same slip
+in the schematic alone no longer moves a row and is caught by LVS; it
+would move read_wordline_open only if it were drawn as well.
 
 ## Layout of the repository
 
@@ -250,7 +250,7 @@ the decoder's one run 1.1 in the CI run at 09aa33e.
 | tb/ | the controller's reset test and its self-checking bench around the model |
 | dav8t/ | Python product code: measurements run after the decks (the function run's figures in `dav8t.function`), the model's parameter extraction, the stimulus writer, the SPEF annotation, the clock-sweep table and the plots |
 | tests/ | pytest tests, with the project's own inputs in tests/cases/ and the planted faults in tests/cases/faults/ |
-| layout/ | the script that draws the array, and the project's rule script for LU.b and wide-metal spacing |
+| layout/ | one script a drawn block (array, decoder, precharge, sense, write driver), the core's assembly script, the shared layers, rules and floorplan, and the project's rule script for LU.b and wide-metal spacing |
 | flow/ | the controller's configuration for the stock OpenROAD flow, its constraints, hooks and timing script, the script that writes its routed netlist, and its own synthesis for the gate-level reset test |
-| signoff/ | the macro's configuration, the array's analog configuration, the locked limits and the pending list |
-| doc/ | datasheet, design notes, design review, crossings, model records and the curves |
+| signoff/ | the macro's configuration, an analog configuration for each drawn block and for the core, the locked limits and the pending list |
+| doc/ | datasheet, core floorplan, design notes, design review, crossings, model records, the curves and the layout pictures |
