@@ -15,13 +15,15 @@ controller in SystemVerilog, placed and routed by the kit's stock OpenROAD
 flow, latches the inputs in the low phase of the clock and opens one wordline
 in the high phase.
 
-The bitcell array is drawn and extracted (capacitance only), and every bench
-that holds the array simulates the extracted array with each column's
-neighbours. The decoder, precharge, sense and write drivers are simulated from
-their schematics with estimated wire loads between the blocks, and the
-controller from its routed netlist with the routed wire capacitance. Each
+The core (the bitcell array, decoder, precharge, sense and write drivers) is
+drawn under the kit's ordinary logic rules, each block to the array's pitch,
+and the blocks abut with no wire between them. Every bench that holds a block
+of the core simulates that block extracted (capacitance only), the array with
+each column's neighbours. The controller is simulated from its routed
+netlist with the routed wire capacitance, and the wires between the
+controller and the core, which are not drawn yet, carry estimates. Each
 figure names the run that made it and says whether it comes from the model,
-the schematic or the extracted array.
+the schematic or the extracted layout.
 
 The design has no feedback amplifier and no self-biased block, so no
 stability or start-up figure applies.
@@ -576,10 +578,65 @@ Area
 ----
 
 The bitcell is 4.23 by 1.18 um (4.99 um2). The array with a tie row at top and
-bottom is 68.44 by 21.88 um, 1497.5 um2, or 5.85 um2 a bit, drawn under the
-kit's ordinary logic rules. It passes the kit's DRC with no error and matches
-its schematic in LVS (``signoff run signoff/dav8t_array.toml``, SIGNOFF PASS
-in the CI run). The periphery is not drawn.
+bottom is 68.44 by 21.88 um, 1497.5 um2, or 5.85 um2 a bit.
+
+The core is 98.57 by 38.43 um, 3788 um2, or 14.80 um2 a bit, against the
+plan's 3,200 um2 (12.5 um2 a bit), 18% over. The blocks' boxes, as the
+core's assembly script prints them (``make layout``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Plan (um)
+     - Plan (um2)
+   * - array
+     - 68.44 by 21.88
+     - 1497.5
+     - 68.44 by 21.88
+     - 1497.5
+   * - decoder
+     - 30.51 by 37.83
+     - 1154.2
+     - 30 by 22
+     - 660
+   * - precharge
+     - 67.68 by 3.00
+     - 203.0
+     - 70 by 3
+     - 210
+   * - sense, 16 cells
+     - 4.23 by 8.55 each
+     - 578.7
+     - 4.23 by 7 each
+     - 474
+   * - write drivers, 16 cells
+     - 4.23 by 5.00 each
+     - 338.4
+     - 4.23 by 5 each
+     - 339
+
+The decoder covers the core's whole height, so its box includes the two
+corners beside the write drivers and the sense row, which hold the address
+inputs, predecoders, enable inputs and far-end returns and which the plan's
+sum of block budgets leaves out. The sense cell is 1.55 um taller than its
+budget because its 20 devices did not fit 7 um with one finger each. The
+floorplan and the pins between blocks are in ``doc/floorplan.rst``.
+
+.. image:: core_layout.png
+
+The core as drawn (``make doc-layout``), decoder on the left, write drivers
+below the array, precharge and sense rows above it.
+
+Each block and the core pass the kit's DRC with no error and match their
+schematics in LVS, and the project's rule script finds no LU.b or wide-metal
+violation in any of them (``signoff run`` of each block's configuration and
+of ``signoff/dav8t_core.toml``, SIGNOFF PASS in the CI run, and
+``make rules``). Extracted, the core holds 3,065 MOS against its schematic's
+2,920, because 143 of the decoder's devices and 2 of the precharge's are
+drawn in two or three fingers.
 
 Curves
 ------

@@ -34,67 +34,81 @@ run that covers each finding in [doc/design_review.rst](doc/design_review.rst).
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit 09aa33e with an
-empty HOME on 2026-12-25 (`signoff run` of both configurations). Both
-configurations ended with SIGNOFF PASS, every row was met, and all five
-planted faults were caught. Every bench that holds the array simulates the
-drawn array, extracted with its capacitance (no wire resistance), with each
-column's neighbours. The decoder, precharge, sense and write drivers are
-simulated from their schematics with estimated wire loads between blocks, and
-the controller from its routed netlist with the routed wire capacitance.
-Mismatch rows are mean minus 3 sigma of 50 samples a corner, and
-read_access_mismatch the slowest of 10 samples. The open items in
-`signoff/pending` are the plan's aim of a 333 MHz 50% clock and the
-specification's two variants, which come later. The run took 165.2 CPU
-minutes (CPU time, below).
+The figures are from `.ci/run` on a clean clone of commit 3d7b3f5 with an
+empty HOME on 2026-12-25 (`signoff run` of every configuration). Every
+configuration ended with SIGNOFF PASS, every row was met, and all six
+planted faults were caught. The core (array, decoder, precharge, sense and
+write drivers) is drawn, and every bench simulates each of its blocks
+extracted with its capacitance (no wire resistance). In the table,
+"extracted core" means all five blocks extracted. The controller is simulated from its routed
+netlist with the routed wire capacitance, and the wires between the
+controller and the core carry estimates. Mismatch rows are mean minus 3
+sigma of 50 samples a corner, and read_access_mismatch the slowest of 10
+samples. The open items in `signoff/pending` are the plan's aim of a 333 MHz
+50% clock, the core's supply straps and the specification's two variants,
+which come later. The run took CPU_MINUTES CPU minutes (CPU time, below).
 
 | Row | Specification | dav8t | Run (bench, corner, source) |
 |---|---|---|---|
-| function_typical, function_corners | at least 512 bits right | 512 at each corner | macro_rw, extracted array |
-| read_access | at most 3 ns | 1.221 ns | access, ss 1.08 V -40 C, extracted array (1.190 ns at 85 C) |
-| access_typical (stretch) | at most 2 ns | 0.738 ns | access, tt, extracted array |
+| function_typical, function_corners | at least 512 bits right | 512 at each corner | macro_rw, extracted core |
+| read_access | at most 3 ns | 1.249 ns | access, ss 1.08 V -40 C, extracted core (1.217 ns at 85 C) |
+| access_typical (stretch) | at most 2 ns | 0.744 ns | access, tt, extracted core |
 | read_snm | at least 150 mV | 371 mV | bitcell, ff 1.08 V, schematic cell with mismatch |
 | write_margin | at least 100 mV | 203 mV | bitcell, sf 1.08 V, schematic cell with mismatch, smaller side |
 | hold_snm_standby (stretch) | at least 0 mV | 240 mV | bitcell, fs 0.7 V, schematic cell with mismatch |
 | read_current_ratio | at least 30 | 7288 | ion_ioff, ff 85 C 1.08 V, schematic column |
-| standby_leakage | at most 1.5 nA a bit | 1.147 nA | standby, ff 1.2 V 27 C, extracted array and routed controller |
-| average_power | at most 300 uW | 211.3 uW | power, tt, extracted array and routed controller |
-| model_access (stretch) | no limit | 0.722 ns | model, tt, the model with parameters from block runs |
-| model_access_error (goal) | at most 15% | 2.2% | the model against access at tt |
+| standby_leakage | at most 1.5 nA a bit | 1.151 nA | standby, ff 1.2 V 27 C, extracted core and routed controller |
+| average_power | at most 300 uW | 221.6 uW | power, tt, extracted core and routed controller |
+| model_access (stretch) | no limit | 0.732 ns | model, tt, the model with parameters from block runs |
+| model_access_error (goal) | at most 15% | 1.6% | the model against access at tt |
 | controller_bench | no failed check | 0 | controller, RTL and gate netlist around the model |
 | controller_reset | no unknown output | 0 | controller, reset tests and bench, RTL and gate netlist |
 | controller_slack | at least 0 ns | 0.118 ns | controller_flow, slow and fast Liberty with 5% derate, routed |
 | controller_route | no violation | 0 | controller_flow, routed |
-| keeper_hold (own row) | no read-0 error | 0 | keeper_hold, ff and fs at 1.08 and 1.32 V, 85 C, extracted array, ren held 4 us |
-| stray_wordline (own row) | at most 100 mV | 58.0 mV | macro_rw, ff, extracted array (judged at every corner) |
-| edge_race_data (own row) | 256 of 256 bits | 256 at each corner | macro_rw, the edge-timed reads, extracted array |
-| write_data_lead (own row) | at least 0.2 ns | 0.358 ns | macro_rw, ss, extracted array (judged at every corner) |
-| write_passing_cells (own row) | no cell | 0 at each corner | macro_rw, extracted array |
-| read_wordline_close (own row) | at most 0.35 ns | 0.317 ns | macro_rw, ss, extracted array (0.142 ns at ff) |
-| write_wordline_close (own row) | at most 0.35 ns | 0.335 ns | macro_rw, ss, extracted array (0.149 ns at ff) |
-| precharge_open_order (own row) | at least 0 ns | 0.026 ns | macro_rw, ff, extracted array (judged at every corner) |
-| precharge_close_order (own row) | at least 0 ns | 0.139 ns | macro_rw, ff, extracted array (judged at every corner) |
-| read0_margin (own row) | at least 100 mV | 441 mV | macro_rw, sf 1.08 V -40 C, extracted array |
-| read_wordline_open (own row) | at most 0.4 ns | 0.335 ns | decoder, ss 1.08 V -40 C, extracted array |
-| read_access_mismatch (own row) | at most 1.15 ns | 0.847 ns | read_path, ss -40 C, extracted array, 10 samples |
+| keeper_hold (own row) | no read-0 error | 0 | keeper_hold, ff and fs at 1.08 and 1.32 V, 85 C, extracted core, ren held 4 us |
+| stray_wordline (own row) | at most 100 mV | 70.4 mV | macro_rw, ff, extracted core (37.8 mV at ss, judged at every corner) |
+| edge_race_data (own row) | 256 of 256 bits | 256 at each corner | macro_rw, the edge-timed reads, extracted core |
+| write_data_lead (own row) | at least 0.2 ns | 0.567 ns | macro_rw, fs, extracted core (judged at every corner) |
+| write_passing_cells (own row) | no cell | 0 at each corner | macro_rw, extracted core |
+| read_wordline_close (own row) | at most 0.35 ns | 0.310 ns | macro_rw, ss, extracted core (0.131 ns at ff) |
+| write_wordline_close (own row) | at most 0.35 ns | 0.316 ns | macro_rw, ss, extracted core (0.135 ns at ff) |
+| precharge_open_order (own row) | at least 0 ns | 0.018 ns | macro_rw, ff, extracted core (judged at every corner) |
+| precharge_close_order (own row) | at least 0 ns | 0.157 ns | macro_rw, ff, extracted core (judged at every corner) |
+| read0_margin (own row) | at least 100 mV | 447 mV | macro_rw, sf 1.08 V -40 C, extracted core |
+| read_wordline_open (own row) | at most 0.4 ns | 0.331 ns | decoder, ss 1.08 V -40 C, extracted decoder and array |
+| read_access_mismatch (own row) | at most 1.15 ns | 0.905 ns | read_path, ss -40 C, extracted core, 10 samples |
 | standby_controller (own row) | at most 0.5 nA a bit | 0.384 nA | standby_controller, ff 1.2 V 27 C, routed controller |
 | rbl_fall (array's row) | at most 0.25 ns | 0.218 ns | array_rbl, ss 1.08 V -40 C, extracted array |
+| rwl_rise (decoder's row) | at most 0.4 ns | 0.337 ns | decoder_wordline, ss, extracted decoder, copied wordline loads |
+| far_after_rwl (decoder's row) | at least 0 ns | 0.077 ns | decoder_wordline, ff, extracted decoder (0.180 ns at ss) |
+| precharge_restore (precharge's row) | at most 0.6 ns | 0.541 ns | precharge_restore, ss, extracted precharge |
+| precharge_release (precharge's row) | at most 0.2 ns | 0.168 ns | precharge_restore, ss, extracted precharge |
+| sense_trip_to_q (sense's row) | at most 0.3 ns | 0.275 ns | sense_trip, ss, extracted sense cell |
+| wbl_fall (write driver's row) | at most 0.35 ns | 0.316 ns | write_driver_fall, ss, extracted write driver |
+| core_read (core's row) | at most 0.95 ns | 0.853 ns | core_read, ss -40 C, the whole core extracted as one |
 
-Beyond the rows, from runs named in the datasheet: the fastest 50% clock is
+Beyond the rows: Q holds for at least 0.338 ns after a read's rising edge at
+ff (`macro_rw` in the CI run). Two figures come from runs made before the
+periphery was drawn and were not run again: the fastest 50% clock of
 286 MHz at ss, 1.08 V, -40 C and 400 MHz at tt (`make clock-sweep` at the
-circuits of commit c67054f), Q holds for at least 0.312 ns after a read's
-rising edge at ff (`macro_rw` in the CI run), and the power at tt splits
-106.6 uW in the controller, 101.1 uW in the periphery and 3.6 uW in the
-array (a copy of the power run with one supply a part, run by hand;
-datasheet, Power).
+circuits of commit c67054f), and the power at tt split into 106.6 uW in the
+controller, 101.1 uW in the periphery and 3.6 uW in the array (a copy of the
+power run with one supply a part, run by hand at commit 09aa33e, when the
+total was 211.3 uW; datasheet, Power).
 
-The drawn array passes the kit's DRC with no error and matches its schematic
-in LVS (`signoff run signoff/dav8t_array.toml`, SIGNOFF PASS), and the
-project's rule script finds no LU.b or wide-metal violation (`make rules`).
-The bitcell is 4.23 by 1.18 um (4.99 um2); the array with a tie row at top
-and bottom is 68.44 by 21.88 um, 1497.5 um2, or 5.85 um2 a bit. The datasheet
-(doc/datasheet.rst) has the timing, the access stages at each corner, the
-model and the curves.
+The core is 98.57 by 38.43 um, 3788 um2, or 14.80 um2 a bit, against the
+plan's 3,200 um2 and 12.5 um2 a bit (18% over), as the core's assembly
+script prints it in `make layout`. The decoder covers the core's height at
+30.51 um wide (the plan: 30 by 22 um), and the sense cell is 8.55 um tall
+(the plan: 7 um); the datasheet's Area section has every block's box. Each
+drawn block and the whole core pass the kit's DRC with no error and match
+their schematics in LVS (`signoff run` of each block's configuration and of
+`signoff/dav8t_core.toml`, SIGNOFF PASS), and the project's rule script
+finds no LU.b or wide-metal violation in any of them (`make rules`). The
+bitcell is 4.23 by 1.18 um (4.99 um2), and the array with a tie row at top
+and bottom is 68.44 by 21.88 um, 5.85 um2 a bit. The floorplan and the pins
+between blocks are in doc/floorplan.rst. The datasheet (doc/datasheet.rst)
+has the timing, the access stages at each corner, the model and the curves.
 
 ## Sign-off
 
@@ -102,7 +116,9 @@ The project needs `signoff`, the sign-off command installed on the design
 machines (`signoff help` describes it). It runs every bench of
 `signoff/dav8t.toml` at the specification's corners and mismatch samples and
 holds each figure to the specification's limits, which are kept in the locked
-file `signoff/dav8t.limits.toml`. Its last line is the verdict. Only
+file `signoff/dav8t.limits.toml`. Each drawn block and the core have their own
+configuration of kind analog (`signoff/dav8t_BLOCK.toml`) with DRC, LVS and
+one row of their own. Its last line is the verdict. Only
 `SIGNOFF PASS` on that line is signed off. `SIGNOFF OPEN` means that everything
 that failed is listed in `signoff/pending`, the one list of open items, which
 CI prints.
@@ -121,11 +137,13 @@ make check
 pytest, matplotlib and klayout), types out the array netlists, runs the
 controller through the stock OpenROAD flow and writes its routed netlist,
 adds the routed wire capacitance from the flow's SPEF, writes the bench
-stimuli and draws the array into `build/layout/dav8t_array.gds`. On a fresh
-clone of the flow's first version it took 77 s of wall time and 117 s of CPU
-time on 3 cores, nearly all of it in the flow. `make check` runs the Python
-tests, the project's own rule script on the drawn array, and the whole sign-off of the
-array's configuration and then of the macro. The Python tests alone run with
+stimuli, and draws every block of the core and the core itself into
+`build/layout/` (`make layout`, which prints each block's box against the
+plan). On a fresh clone of the flow's first version it took 77 s of wall
+time and 117 s of CPU time on 3 cores, nearly all of it in the flow.
+`make check` runs the Python tests, the project's own rule script on every
+drawn block and the core, and the whole sign-off of each block's
+configuration, then of the core's, then of the macro. The Python tests alone run with
 `make test`. While designing, one bench at one corner runs with
 `signoff sim signoff/dav8t.toml BENCH --corner tt`.
 
@@ -221,7 +239,7 @@ project. Its first lines say that it is a deliberate test bug.
 | Fault | Slip | Caught by |
 |---|---|---|
 | read_gate_on_qb | the bitcell's read buffer gated by qb instead of q | read_current_ratio (ion_ioff) |
-| wordline_driver_narrow | each wordline driver's PMOS at 0.32 um for 3.20 um in the decoder's schematic, a slipped decimal point | LVS of the drawn decoder, in the macro's configuration |
+| wordline_driver_narrow | each wordline driver's PMOS at 0.32 um for 3.20 um in the decoder's schematic, a slipped decimal point | LVS, in the decoder's configuration |
 | data_latch_ignores_returns | the controller's data latches ignore the far-end returns | controller_bench |
 | one_tie_row | the array's tie row drawn at the bottom only | the project's rule script (LU.b), in the array's configuration |
 | read_access_long | the bitcell schematic's read access device at l=1.3 um | LVS, in the array's configuration |
