@@ -143,10 +143,10 @@ rising edge of CLK.
      - ``macro_rw``, inputs launched 0.1 ns after the edge;
        ``controller_flow`` (minimum input delay)
    * - Hold of Q after a read's rising edge
-     - 0.31 ns
+     - 0.33 ns
      - ``macro_rw`` at ff, 1.32 V, 85 C: earliest fall of a Q that held 1
-       through 90% of VDD, from CLK at the pin, 0.312 ns in the CI run
-       (Results); 0.454 ns at tt, 0.743 ns at ss
+       through 90% of VDD, from CLK at the pin, 0.338 ns in the CI run at
+       commit 3d7b3f5 (Results); 0.493 ns at tt, 0.817 ns at ss
 
 EN and WE need the longer setup because they select the write data latches
 before the edge as well as the enables. The routed controller meets these
@@ -202,7 +202,10 @@ address latches to stop waiting for the returns, which is not built
 -m dav8t.sweep`` tabulates it, failures too. The points ran with ``make
 clock-sweep`` on 2026-12-25, at the circuits of commit c67054f, three to
 four at a time beside other runs. The ss points at 2, 1.75 and 5/1.5 ns ran a
-second time after their first runs timed out under that load.
+second time after their first runs timed out under that load. The sweep ran
+before the periphery was drawn and has not been run on the drawn core, whose
+predecode lines are slower (design notes), so these clock figures are the
+schematic periphery's.
 
 .. list-table::
    :header-rows: 1
@@ -304,8 +307,12 @@ Access
 
 Read access is taken from the rising edge of CLK at the pin to the last Q bit
 of a read of word 15 after word 0, the slowest word (``access`` bench on the
-extracted array). Every row is from ``make plots`` on 2026-12-25 at the
-circuits of commit c67054f. All figures are in ns.
+extracted array, with the periphery from its schematics). Every row is from
+``make plots`` on 2026-12-25 at the circuits of commit c67054f, before the
+periphery was drawn, and was not run again. The CI run at commit 3d7b3f5,
+with the whole core extracted, gave 0.744 ns at tt and 1.249 ns at ss,
+-40 C (0.414, 0.339, 0.262 and 0.234 ns by stage), and 1.217 ns at ss,
+85 C. All figures are in ns.
 
 .. list-table::
    :header-rows: 1
@@ -403,19 +410,24 @@ point at tt, -40 C, 1.32 V ran through with the access deck's node shunt
 
 The specification allows 3 ns at ss and 1.08 V at both temperatures, and
 2 ns at tt as a stretch. Under mismatch (10 samples of ``read_path`` at ss,
--40 C) ``ren`` to Q is at most 0.847 ns against the project's 1.15 ns (CI run,
-Results).
+-40 C) ``ren`` to Q is at most 0.905 ns against the project's 1.15 ns (CI run
+at commit 3d7b3f5, Results).
 
 Power
 -----
 
-Average power at 100 MHz, tt, 1.2 V, 27 C is 211.3 uW with the controller
-(``power`` in the CI run, Results), against the specification's 300 uW. The
-run writes each word over its preloaded inverse and reads it back, 32 cycles
-in all, so every write flips 16 cells and toggles every write bitline; that
-is 2.11 pJ a cycle. A copy of the same deck with the array, the controller and
-the rest of the macro each on its own 1.2 V source, run by hand on
-2026-12-25 at the circuits of commit 08a7cd8, gave the same total:
+Average power at 100 MHz, tt, 1.2 V, 27 C is 221.6 uW with the controller
+and the whole core extracted (``power`` in the CI run at commit 3d7b3f5,
+Results), against the specification's 300 uW. The run writes each word over
+its preloaded inverse and reads it back, 32 cycles in all, so every write
+flips 16 cells and toggles every write bitline; that is 2.22 pJ a cycle.
+Before the periphery was drawn the same run gave 211.3 uW. The difference
+came with the drawn periphery, whose extracted wire replaced the estimates
+(the precharge's gate line alone extracts at 19.6 fF against its 8.2 fF
+estimate); no run splits it further. A copy of that earlier deck with the
+array, the controller and the rest of the macro each on its own 1.2 V
+source, run by hand on 2026-12-25 at the circuits of commit 08a7cd8, gave
+211.3 uW in all; it was not run again with the drawn periphery:
 
 .. list-table::
    :header-rows: 1
@@ -441,11 +453,13 @@ Results
 -------
 
 Every row of the specification and the project's own rows, from ``.ci/run``
-on a clean clone of commit 09aa33e on 2026-12-25 (``signoff run`` of both
-configurations). Every row was met and both configurations ended with
-SIGNOFF PASS. The CI run at commit 08a7cd8, with the same circuits and
-before the access bench preloaded its words, gave every figure here the
-same to the digits shown, and had no read_wordline_open row.
+on a clean clone of commit 2a8b241 on 2026-12-25 (``signoff run`` of every
+configuration). Every row was met and every configuration ended with
+SIGNOFF PASS. The run at commit 3d7b3f5, with the same circuits, gave every
+figure the same, and its macro configuration ended FAIL only on a fault
+entry that named a check that configuration does not have, which now sits
+in the decoder's configuration. "Extracted core" means all five blocks of
+the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -458,15 +472,15 @@ same to the digits shown, and had no read_wordline_open row.
    * - function_typical, function_corners
      - 512 bits right
      - 512
-     - ``macro_rw``, every corner, extracted array
+     - ``macro_rw``, every corner, extracted core
    * - read_access
      - at most 3 ns
-     - 1.221 ns
-     - ``access``, ss 1.08 V -40 C, extracted array (1.190 ns at 85 C)
+     - 1.249 ns
+     - ``access``, ss 1.08 V -40 C, extracted core (1.217 ns at 85 C)
    * - access_typical (stretch)
      - at most 2 ns
-     - 0.738 ns
-     - ``access``, tt, extracted array
+     - 0.744 ns
+     - ``access``, tt, extracted core
    * - read_snm
      - at least 150 mV
      - 371 mV
@@ -486,19 +500,19 @@ same to the digits shown, and had no read_wordline_open row.
      - ``ion_ioff``, ff 85 C 1.08 V, schematic column
    * - standby_leakage
      - at most 1.5 nA a bit
-     - 1.147 nA
-     - ``standby``, ff 1.2 V 27 C, extracted array and routed controller
+     - 1.151 nA
+     - ``standby``, ff 1.2 V 27 C, extracted core and routed controller
    * - average_power
      - at most 300 uW
-     - 211.3 uW
-     - ``power``, tt, extracted array and routed controller
+     - 221.6 uW
+     - ``power``, tt, extracted core and routed controller
    * - model_access (stretch)
      - none
-     - 0.722 ns
+     - 0.732 ns
      - ``model``, tt, the model with parameters from block runs
    * - model_access_error (goal)
      - at most 15%
-     - 2.2%
+     - 1.6%
      - model against ``access`` at tt
    * - controller_bench
      - no failed check
@@ -519,52 +533,52 @@ same to the digits shown, and had no read_wordline_open row.
    * - keeper_hold (own)
      - no read-0 error
      - 0
-     - ``keeper_hold``, ff and fs, 1.08 and 1.32 V, 85 C, extracted array,
+     - ``keeper_hold``, ff and fs, 1.08 and 1.32 V, 85 C, extracted core,
        ``ren`` held 4 us
    * - stray_wordline (own)
      - at most 100 mV
-     - 58.0 mV
-     - ``macro_rw``, ff, extracted array (every corner judged)
+     - 70.4 mV
+     - ``macro_rw``, ff, extracted core (every corner judged)
    * - edge_race_data (own)
      - 256 bits right
      - 256
-     - ``macro_rw``, the edge-timed reads, every corner, extracted array
+     - ``macro_rw``, the edge-timed reads, every corner, extracted core
    * - write_data_lead (own)
      - at least 0.2 ns
-     - 0.358 ns
-     - ``macro_rw``, ss, extracted array (every corner judged)
+     - 0.567 ns
+     - ``macro_rw``, fs, extracted core (every corner judged)
    * - write_passing_cells (own)
      - no cell
      - 0
-     - ``macro_rw``, every corner, extracted array
+     - ``macro_rw``, every corner, extracted core
    * - read_wordline_close (own)
      - at most 0.35 ns
-     - 0.317 ns
-     - ``macro_rw``, ss, extracted array (0.142 ns at ff)
+     - 0.310 ns
+     - ``macro_rw``, ss, extracted core (0.131 ns at ff)
    * - write_wordline_close (own)
      - at most 0.35 ns
-     - 0.335 ns
-     - ``macro_rw``, ss, extracted array (0.149 ns at ff)
+     - 0.316 ns
+     - ``macro_rw``, ss, extracted core (0.135 ns at ff)
    * - precharge_open_order (own)
      - at least 0 ns
-     - 0.026 ns
-     - ``macro_rw``, ff, extracted array (every corner judged)
+     - 0.018 ns
+     - ``macro_rw``, ff, extracted core (every corner judged)
    * - precharge_close_order (own)
      - at least 0 ns
-     - 0.139 ns
-     - ``macro_rw``, ff, extracted array (every corner judged)
+     - 0.157 ns
+     - ``macro_rw``, ff, extracted core (every corner judged)
    * - read_wordline_open (own)
      - at most 0.4 ns
-     - 0.335 ns
-     - ``decoder``, ss 1.08 V -40 C, extracted array
+     - 0.331 ns
+     - ``decoder``, ss 1.08 V -40 C, extracted decoder and array
    * - read0_margin (own)
      - at least 100 mV
-     - 441 mV
-     - ``macro_rw``, sf 1.08 V -40 C, extracted array
+     - 447 mV
+     - ``macro_rw``, sf 1.08 V -40 C, extracted core
    * - read_access_mismatch (own)
      - at most 1.15 ns
-     - 0.847 ns
-     - ``read_path``, ss -40 C, extracted array, 10 samples
+     - 0.905 ns
+     - ``read_path``, ss -40 C, extracted core, 10 samples
    * - standby_controller (own)
      - at most 0.5 nA a bit
      - 0.384 nA
@@ -573,6 +587,36 @@ same to the digits shown, and had no read_wordline_open row.
      - at most 0.25 ns
      - 0.218 ns
      - ``array_rbl``, ss, extracted array (``dav8t_array`` configuration)
+   * - rwl_rise (decoder)
+     - at most 0.4 ns
+     - 0.337 ns
+     - ``decoder_wordline``, ss, extracted decoder with copied wordline
+       loads (``dav8t_decoder`` configuration)
+   * - far_after_rwl (decoder)
+     - at least 0 ns
+     - 0.077 ns
+     - ``decoder_wordline``, ff, extracted decoder (0.180 ns at ss)
+   * - precharge_restore (precharge)
+     - at most 0.6 ns
+     - 0.541 ns
+     - ``precharge_restore``, ss, extracted precharge
+   * - precharge_release (precharge)
+     - at most 0.2 ns
+     - 0.168 ns
+     - ``precharge_restore``, ss, extracted precharge
+   * - sense_trip_to_q (sense)
+     - at most 0.3 ns
+     - 0.275 ns
+     - ``sense_trip``, ss, extracted sense cell
+   * - wbl_fall (write driver)
+     - at most 0.35 ns
+     - 0.316 ns
+     - ``write_driver_fall``, ss, extracted write driver
+   * - core_read (core)
+     - at most 0.95 ns
+     - 0.853 ns
+     - ``core_read``, ss -40 C, the whole core extracted as one
+       (``dav8t_core`` configuration)
 
 Area
 ----

@@ -435,3 +435,16 @@ row shut moved from 0.1 to 0.2 ns on the schematic to 0.3 to 0.35 ns on the
 drawn decoder. The write enable's NMOS went from 2.0 to 0.5 um, which delays
 the write wordline's opening by about 0.2 ns and moves that edge to 0 to
 0.05 ns. The write wordline's close and the read path are unchanged.
+
+Sign-off over its CPU budget again
+----------------------------------
+
+With every block of the core extracted, ``.ci/run`` took 177.3 CPU minutes
+at commit 3d7b3f5 and 186.4 at 2a8b241, with the same circuits, against
+the plan's 170. The extracted core holds 145 more MOS than its schematic
+(fingers in the decoder and precharge) and its wire as capacitors, which
+added 6 to 10 minutes to the five function runs, and the new configurations
+of the blocks and the core add 4 to 5. Fingers were kept to the fewest that
+each pitch allows, and the sense cell was drawn taller rather than fingered.
+What remains to cut would drop a row, a corner or a sample, so the item
+stands in ``signoff/pending`` (ci_time) with its figures.

@@ -624,3 +624,45 @@ the blocks were drawn.
        ``layout/floorplan.py``. No end dummies are drawn. The kit's models
        carry no well-proximity effect, so no run would see one.
      - LVS of ``dav8t_core``.
+
+Findings while drawing the core
+-------------------------------
+
+Rows D1 to D3 were found by the runs of the drawn blocks, after the
+floorplan review. Each is in the design notes with its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With the decoder extracted, a write with A at its setup limit after a
+       read of the previous word opened that word's write wordline in full
+       at ss (1092 mV), because the drawn predecode lines deselect 0.15 ns
+       later than the schematic's estimates.
+     - Serious
+     - The write enable's NMOS is 0.5 um instead of 2.0 um, so the write
+       wordline opens about 0.2 ns later. A's setup stays 0.6 ns.
+     - ``macro_rw`` at every corner (row stray_wordline, 70.4 mV at ff and
+       37.8 mV at ss in the CI run at commit 3d7b3f5; rows write_data_lead
+       and write_passing_cells).
+   * - D2
+     - The sense cell does not fit the plan's 7 um with one finger a
+       device.
+     - Minor
+     - The cell is 8.55 um tall and extracts to its 20 devices.
+     - ``make layout`` (the core's box against the plan) and the sense
+       cell's configuration (sense_trip_to_q).
+   * - D3
+     - The precharge's restore of a bitline takes 0.54 ns at ss, longer
+       than the 0.25 ns that the close path's budget gives the return and
+       its gate.
+     - Minor
+     - The restore runs beside the address latch and predecoder and is held
+       to 0.6 ns by the precharge's own row.
+     - The precharge's configuration (precharge_restore).

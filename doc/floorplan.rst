@@ -21,8 +21,8 @@ left corner of row 0 of column 0 of the array. The layout modules under
      - 4.23 by 1.18 um a bit
    * - ``dav8t_precharge``, one block
      - 0 to 67.68, 20.38 to 23.38
-     - one PMOS a column, with its enable gate in the two column slots next
-       to the decoder
+     - one PMOS a column, with its enable gate in the first column slots
+       next to the decoder (x = 0.35 to 9.95)
    * - ``dav8t_sense``, 16 cells
      - 0 to 67.68, 23.38 to 31.93
      - 4.23 by 8.55 um a column, every cell in one orientation
@@ -70,8 +70,8 @@ blocks may abut without a spacing error. Every block carries its own
 substrate and well ties.
 
 Supply enters the rails at the decoder only. The extraction is of
-capacitance alone, so no run sees the drop along a rail. By hand, a 68 um
-Metal1 rail 0.3 um wide is about 30 ohm, and 16 output buffers switching
+capacitance alone, so no run sees the drop along a rail. By hand, at
+about 0.13 ohm a square, a 68 um Metal1 rail 0.3 um wide is about 30 ohm, and 16 output buffers switching
 together draw about 3 mA, so the far column's rail moves by about 45 mV for
 about 0.1 ns. The straps on Metal5 that join every rail from above come
 with the macro's layout, where the supply pins and ring are drawn, and

@@ -1,7 +1,7 @@
-# Core coordinates in um, origin at the lower left corner of the array's
-# row 0, column 0. Each block's script draws in its own cell with its own
-# origin; the numbers below say where that origin lands in the core and
-# where the block meets its neighbours.
+# CORE COORDINATES
+# In um, with the origin at the lower left corner of the array's row 0,
+# column 0. A block that draws in its own cell is placed at the origin given
+# for it below.
 
 # ARRAY
 COLUMNS = 16

@@ -12,7 +12,7 @@ XMN  OUT IN VSS VSS sg13_lv_nmos w=0.40u l=0.13u   ; half the PMOS for a centred
 
 * PREDECODE NAND
 .subckt dav8t_decoder_predecode A B OUT VDD VSS
-XMPA OUT A   VDD VDD sg13_lv_pmos w=1.00u l=0.13u  ; deselects, has the low phase to do it
+XMPA OUT A   VDD VDD sg13_lv_pmos w=1.00u l=0.13u  ; deselects, within A's setup ahead of the write enable
 XMPB OUT B   VDD VDD sg13_lv_pmos w=1.00u l=0.13u  ; as XMPA
 XMNA OUT A   mid VSS sg13_lv_nmos w=1.40u l=0.13u  ; stacked, 8 row gates and 15 fF of drawn line
 XMNB mid B   VSS VSS sg13_lv_nmos w=1.40u l=0.13u  ; as XMNA

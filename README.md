@@ -34,10 +34,11 @@ run that covers each finding in [doc/design_review.rst](doc/design_review.rst).
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit 3d7b3f5 with an
+The figures are from `.ci/run` on a clean clone of commit 2a8b241 with an
 empty HOME on 2026-12-25 (`signoff run` of every configuration). Every
 configuration ended with SIGNOFF PASS, every row was met, and all six
-planted faults were caught. The core (array, decoder, precharge, sense and
+planted faults were caught. The run before it, at 3d7b3f5 with the same
+circuits, gave every figure the same. The core (array, decoder, precharge, sense and
 write drivers) is drawn, and every bench simulates each of its blocks
 extracted with its capacitance (no wire resistance). In the table,
 "extracted core" means all five blocks extracted. The controller is simulated from its routed
@@ -46,7 +47,8 @@ controller and the core carry estimates. Mismatch rows are mean minus 3
 sigma of 50 samples a corner, and read_access_mismatch the slowest of 10
 samples. The open items in `signoff/pending` are the plan's aim of a 333 MHz
 50% clock, the core's supply straps and the specification's two variants,
-which come later. The run took CPU_MINUTES CPU minutes (CPU time, below).
+which come later, and the CPU budget, which the run missed at 186.4 CPU
+minutes (CPU time, below).
 
 | Row | Specification | dav8t | Run (bench, corner, source) |
 |---|---|---|---|
@@ -168,14 +170,19 @@ Debian tools and then runs the same two commands.
 
 ## CPU time
 
-The whole of `.ci/run` on a clean clone of commit 09aa33e with an empty HOME
-took 26.1 minutes of wall time and 165.2 minutes of CPU time (user 163.6 and
-system 1.6, from `/usr/bin/time -v`) on 8 cores on 2026-12-25, with nothing
-else running on the machine. That is within the plan's 170 CPU minutes and
-CI's 30 minutes of wall time, and over the plan's aim of 150. It was not run
-on a 2-core machine; there the same work is at least 83 minutes, inside CI's
-120 if the runs keep both cores busy, since the longest run, `macro_rw` at
-ss, takes 22.6 minutes alone.
+The whole of `.ci/run` on a clean clone of commit 2a8b241 with an empty HOME
+took 29.8 minutes of wall time and 186.4 minutes of CPU time (user 184.6 and
+system 1.8, from `/usr/bin/time -v`) on 8 cores on 2026-12-25, with nothing
+else running on the machine. The run before it, at 3d7b3f5 with the same
+circuits and benches, took 177.3. Both are over the plan's 170 CPU minutes,
+so the CPU item stands in `signoff/pending` (ci_time), and both are within
+CI's 30 minutes of wall time, the second by 0.2 minutes. Drawing and
+extracting the core added about 6 to 10 minutes to the five function runs,
+1 to 2 to `power`, 0.5 to 1 to `standby` and 4 to 5 in the new
+configurations of the blocks and the core, of which `core_read` at three
+corners takes 3.6 to 4.2. It was not run on a 2-core machine; there the same
+work is at least 93 minutes, inside CI's 120 if the runs keep both cores
+busy, since the longest run, `macro_rw` at ss, takes 24.6 minutes alone.
 
 Each run of `.ci/run`, on a clean clone with an empty HOME and nothing else
 running:
@@ -189,6 +196,8 @@ running:
 | a4a98f2 | the measurements keep one OpenBLAS thread | 29.8 | 180.0 |
 | 09aa33e | access preloaded, the wordline-driver fault judged on the decoder's run | 26.1 | 165.2 |
 | 15ef98f | documents only, the code of 09aa33e | 26.6 | 168.2 |
+| 3d7b3f5 | the core drawn, every block extracted in every bench, five new configurations | 28.1 | 177.3 |
+| 2a8b241 | the same circuits and benches, the wordline-driver fault judged by LVS | 29.8 | 186.4 |
 
 The runs of a4a98f2 and 08a7cd8 had the same decks, yet the ngspice runs
 took 171.0 minutes in the first and 163.1 in the second, so a whole CI run
@@ -197,30 +206,31 @@ the last run, at 15ef98f, took 168.2, 1% under it, and gave every figure of
 both configurations the same as the run at 09aa33e.
 
 The time of each run, from its deck being written to its log's last line, in
-the CI run at 09aa33e with up to 8 runs at once:
+the CI run at 2a8b241 with up to 8 runs at once:
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| macro_rw | 5 | 108.4 | 22.6 |
-| power | 1 | 10.7 | 10.7 |
-| access | 3 | 10.4 | 3.7 |
-| read_path | 10 | 7.2 | 0.8 |
-| standby | 1 | 6.3 | 6.3 |
-| keeper_hold | 4 | 6.3 | 1.7 |
-| bitcell | 500 | 3.2 | under 0.1 |
-| array_rbl (array's configuration) | 3 | 2.5 | 0.8 |
-| decoder | 1 | 1.0 | 1.0 |
-| the wordline-driver fault (decoder) | 1 | 1.1 | 1.1 |
+| macro_rw | 5 | 118.5 | 24.6 |
+| power | 1 | 12.4 | 12.4 |
+| access | 3 | 11.6 | 4.0 |
+| read_path | 10 | 7.4 | 0.8 |
+| standby | 1 | 7.3 | 7.3 |
+| keeper_hold | 4 | 6.3 | 1.8 |
+| core_read (core's configuration) | 3 | 4.2 | 1.5 |
+| array_rbl (array's configuration) | 3 | 3.0 | 1.1 |
+| bitcell | 500 | 3.0 | under 0.1 |
+| decoder | 1 | 1.2 | 1.2 |
+| decoder_wordline, precharge_restore, sense_trip, write_driver_fall (blocks' configurations) | 12 | 0.8 | 0.1 |
 | standby_controller, ion_ioff, the read-gate fault | 5 | 0.1 | 0.1 |
 
-These add to 157.4 minutes. The rest, about 8 minutes, is the controller's
-flow (in `make all` and again in `controller_flow`), the model bench's three
-short decks and Icarus, the controller benches, the tests and the
-measurements after each run. The `macro_rw` deck of that run holds 3,844
-MOS devices, counted through its subcircuits by a script run by hand: 2,920
-in the macro's blocks and extracted array (2,048 of them in the array), 774
-in the routed controller's kit cells and 150 in the bench's buffers, loads
-and trip-point sense.
+These add to 175.8 minutes. The rest, about 11 minutes, is the controller's
+flow (in `make all` and again in `controller_flow`), the layouts, their DRC,
+LVS and extraction in every configuration, the model bench's three short
+decks and Icarus, the controller benches, the tests and the measurements
+after each run. The `macro_rw` deck of that run holds 3,989 MOS devices:
+3,065 in the extracted core (2,048 of them in the array, 545 in the decoder
+against its schematic's 402), 774 in the routed controller's kit cells and
+150 in the bench's buffers, loads and trip-point sense.
 
 The function run at five corners is the specification's own and takes two
 thirds of the total. Its cost is per edge: in an earlier test on its first
