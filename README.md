@@ -95,8 +95,8 @@ periphery was drawn and were not run again: the fastest 50% clock of
 286 MHz at ss, 1.08 V, -40 C and 400 MHz at tt (`make clock-sweep` at the
 circuits of commit c67054f), and the power at tt split into 106.6 uW in the
 controller, 101.1 uW in the periphery and 3.6 uW in the array (a copy of the
-power run with one supply a part, run by hand at commit 09aa33e, when the
-total was 211.3 uW; datasheet, Power).
+power run with one supply a part, run by hand at the circuits of commit
+08a7cd8, when the total was 211.3 uW; datasheet, Power).
 
 The core is 98.57 by 38.43 um, 3788 um2, or 14.80 um2 a bit, against the
 plan's 3,200 um2 and 12.5 um2 a bit (18% over), as the core's assembly
@@ -120,7 +120,7 @@ machines (`signoff help` describes it). It runs every bench of
 holds each figure to the specification's limits, which are kept in the locked
 file `signoff/dav8t.limits.toml`. Each drawn block and the core have their own
 configuration of kind analog (`signoff/dav8t_BLOCK.toml`) with DRC, LVS and
-one row of their own. Its last line is the verdict. Only
+their own rows. The last line of every `signoff run` is its verdict. Only
 `SIGNOFF PASS` on that line is signed off. `SIGNOFF OPEN` means that everything
 that failed is listed in `signoff/pending`, the one list of open items, which
 CI prints.
@@ -174,9 +174,11 @@ The whole of `.ci/run` on a clean clone of commit 2a8b241 with an empty HOME
 took 29.8 minutes of wall time and 186.4 minutes of CPU time (user 184.6 and
 system 1.8, from `/usr/bin/time -v`) on 8 cores on 2026-12-25, with nothing
 else running on the machine. The run before it, at 3d7b3f5 with the same
-circuits and benches, took 177.3. Both are over the plan's 170 CPU minutes,
-so the CPU item stands in `signoff/pending` (ci_time), and both are within
-CI's 30 minutes of wall time, the second by 0.2 minutes. Drawing and
+circuits and benches, took 177.3, and the last, at ade15ce with documents
+and comments only changed, took 184.6 and 28.9 minutes of wall time with
+every figure the same. All three are over the plan's 170 CPU minutes, so
+the CPU item stands in `signoff/pending` (ci_time), and all three are
+within CI's 30 minutes of wall time, the run at 2a8b241 by 0.2 minutes. Drawing and
 extracting the core added about 6 to 10 minutes to the five function runs,
 1 to 2 to `power`, 0.5 to 1 to `standby` and 4 to 5 in the new
 configurations of the blocks and the core, of which `core_read` at three
@@ -198,6 +200,7 @@ running:
 | 15ef98f | documents only, the code of 09aa33e | 26.6 | 168.2 |
 | 3d7b3f5 | the core drawn, every block extracted in every bench, five new configurations | 28.1 | 177.3 |
 | 2a8b241 | the same circuits and benches, the wordline-driver fault judged by LVS | 29.8 | 186.4 |
+| ade15ce | documents and comments only, the code of 2a8b241 | 28.9 | 184.6 |
 
 The runs of a4a98f2 and 08a7cd8 had the same decks, yet the ngspice runs
 took 171.0 minutes in the first and 163.1 in the second, so a whole CI run
