@@ -23,7 +23,7 @@ XMNB mid B   VSS VSS sg13_lv_nmos w=1.40u l=0.13u  ; as XMNA
 * wordline has four stages on both edges. The line carries 17 row gates.
 .subckt dav8t_decoder_enable IN LINE VDD VSS
 XMP  LINE IN VDD VDD sg13_lv_pmos w=5.00u l=0.13u  ; closes the wordlines, line up in about 80 ps at ss
-XMN  LINE IN VSS VSS sg13_lv_nmos w=4.00u l=0.13u  ; opens them, sized with MP so the opening stays at 0.335 ns
+XMN  LINE IN VSS VSS sg13_lv_nmos w=4.00u l=0.13u  ; opens them, sized with MP so the opening stays at 0.33 ns
 .ends dav8t_decoder_enable
 
 * WRITE ENABLE INPUT
@@ -34,7 +34,7 @@ XMN  LINE IN VSS VSS sg13_lv_nmos w=4.00u l=0.13u  ; opens them, sized with MP s
 * slower, and with a 2 um NMOS the previous row's write wordline opened in
 * full at ss.
 .subckt dav8t_decoder_write_enable IN LINE VDD VSS
-XMP  LINE IN VDD VDD sg13_lv_pmos w=5.00u l=0.13u  ; closes the write wordlines in 0.335 ns at ss
+XMP  LINE IN VDD VDD sg13_lv_pmos w=5.00u l=0.13u  ; closes the write wordlines in 0.32 ns at ss
 XMN  LINE IN VSS VSS sg13_lv_nmos w=0.50u l=0.13u  ; opens them 0.2 ns later than 2 um would, after the old row is deselected
 .ends dav8t_decoder_write_enable
 
