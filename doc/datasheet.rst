@@ -306,8 +306,11 @@ Access
 ~~~~~~
 
 Read access is taken from the rising edge of CLK at the pin to the last Q bit
-of a read of word 15 after word 0, the slowest word (``access`` bench on the
-extracted array, with the periphery from its schematics). Every row is from
+of a read of word 15 after word 0, the slowest word, with every input settled
+9.7 ns before the edge (``access`` bench on the extracted array, with the
+periphery from its schematics). With A at its 0.6 ns setup limit, the address
+rather than ``ren`` opens the read wordline at ss, so access there is longer
+than this table gives, though within the specification's 3 ns. Every row is from
 ``make plots`` on 2026-12-25 at the circuits of commit c67054f, before the
 periphery was drawn, and was not run again. The CI run at commit 3d7b3f5,
 with the whole core extracted, gave 0.744 ns at tt and 1.249 ns at ss,
@@ -476,7 +479,8 @@ the core extracted.
    * - read_access
      - at most 3 ns
      - 1.249 ns
-     - ``access``, ss 1.08 V -40 C, extracted core (1.217 ns at 85 C)
+     - ``access``, ss 1.08 V -40 C, extracted core, inputs settled early
+       (1.217 ns at 85 C)
    * - access_typical (stretch)
      - at most 2 ns
      - 0.744 ns

@@ -53,7 +53,7 @@ minutes (CPU time, below).
 | Row | Specification | dav8t | Run (bench, corner, source) |
 |---|---|---|---|
 | function_typical, function_corners | at least 512 bits right | 512 at each corner | macro_rw, extracted core |
-| read_access | at most 3 ns | 1.249 ns | access, ss 1.08 V -40 C, extracted core (1.217 ns at 85 C) |
+| read_access | at most 3 ns | 1.249 ns | access, ss 1.08 V -40 C, extracted core, inputs settled early (1.217 ns at 85 C) |
 | access_typical (stretch) | at most 2 ns | 0.744 ns | access, tt, extracted core |
 | read_snm | at least 150 mV | 371 mV | bitcell, ff 1.08 V, schematic cell with mismatch |
 | write_margin | at least 100 mV | 203 mV | bitcell, sf 1.08 V, schematic cell with mismatch, smaller side |
