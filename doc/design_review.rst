@@ -666,3 +666,26 @@ floorplan review. Each is in the design notes with its cause.
      - The restore runs beside the address latch and predecoder and is held
        to 0.6 ns by the precharge's own row.
      - The precharge's configuration (precharge_restore).
+
+Finding on the datasheet's access
+---------------------------------
+
+Row A1 came from a whole-macro run outside the project, with the inputs at
+their setup limits; its figures are not in the documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - At ss, with A at its setup limit, the address, not ``ren``, opens the
+       read wordline: access exceeds the datasheet's figure.
+     - Minor
+     - The datasheet states access for inputs settled early, this case
+       within 3 ns.
+     - No run yet (``signoff/pending``).

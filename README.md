@@ -46,7 +46,8 @@ netlist with the routed wire capacitance, and the wires between the
 controller and the core carry estimates. Mismatch rows are mean minus 3
 sigma of 50 samples a corner, and read_access_mismatch the slowest of 10
 samples. The open items in `signoff/pending` are the plan's aim of a 333 MHz
-50% clock, the core's supply straps and the specification's two variants,
+50% clock, the core's supply straps, a run of read access with the inputs
+at their setup limits (design review, A1), the specification's two variants,
 which come later, and the CPU budget, which the run missed at 186.4 CPU
 minutes (CPU time, below).
 
@@ -178,7 +179,10 @@ circuits and benches, took 177.3, and the last, at ade15ce with documents
 and comments only changed, took 184.6 and 28.9 minutes of wall time with
 every figure the same. All three are over the plan's 170 CPU minutes, so
 the CPU item stands in `signoff/pending` (ci_time), and all three are
-within CI's 30 minutes of wall time, the run at 2a8b241 by 0.2 minutes. Drawing and
+within CI's 30 minutes of wall time, the run at 2a8b241 by 0.2 minutes.
+The run at 0ec0a17, whose change was to the datasheet and README alone,
+took 195.4 CPU minutes (user 193.3, system 2.1) and 31.1 minutes of wall
+time, over both, with every figure the same. Drawing and
 extracting the core added about 6 to 10 minutes to the five function runs,
 1 to 2 to `power`, 0.5 to 1 to `standby` and 4 to 5 in the new
 configurations of the blocks and the core, of which `core_read` at three
@@ -201,6 +205,7 @@ running:
 | 3d7b3f5 | the core drawn, every block extracted in every bench, five new configurations | 28.1 | 177.3 |
 | 2a8b241 | the same circuits and benches, the wordline-driver fault judged by LVS | 29.8 | 186.4 |
 | ade15ce | documents and comments only, the code of 2a8b241 | 28.9 | 184.6 |
+| 0ec0a17 | the datasheet's access condition, documents only, the code of 2a8b241 | 31.1 | 195.4 |
 
 The runs of a4a98f2 and 08a7cd8 had the same decks, yet the ngspice runs
 took 171.0 minutes in the first and 163.1 in the second, so a whole CI run
